@@ -1,0 +1,155 @@
+import numpy as np
+import pytest
+
+from varpwm import measure
+from varpwm.measure import MeasureError
+
+from records import VDD, frame_bits, square
+
+
+# CROSSINGS AND MEANS
+
+def test_crossings_find_each_direction():
+    t = np.linspace(0, 1e-3, 10001)
+    v = np.sin(2 * np.pi * 1e3 * t + 0.1)
+    up, down = measure.crossings(t, v, 0.0, +1), measure.crossings(t, v, 0.0, -1)
+    assert up == pytest.approx([1e-3 - 0.1 / (2 * np.pi * 1e3)], abs=1e-8)
+    assert down == pytest.approx([0.5e-3 - 0.1 / (2 * np.pi * 1e3)], abs=1e-8)
+
+
+def test_interval_means_of_a_pwm_wave():
+    t = np.linspace(0, 10e-6, 100001)
+    v = square(t, 0.3)
+    assert measure.interval_means(t, v, [0, 5e-6, 10e-6]) == pytest.approx([0.3 * VDD] * 2, rel=1e-3)
+    assert measure.high_fraction(t, v, VDD / 2, 1e-6, 9e-6) == pytest.approx(0.3, abs=1e-3)
+
+
+def test_windows_outside_the_record_fail():
+    t = np.linspace(0, 1e-6, 11)
+    with pytest.raises(MeasureError):
+        measure.interval_means(t, t, [0, 2e-6])
+    with pytest.raises(MeasureError):
+        measure.high_fraction(t, t, 0.5, 0.5e-6, 2e-6)
+
+
+def test_settled_accepts_agreement_and_rejects_drift():
+    measure.settled(1.0, 1.05, 0.1, "x")
+    for first, second in ((1.0, 1.2), (1.2, 1.0)):
+        with pytest.raises(MeasureError):
+            measure.settled(first, second, 0.1, "x")
+    with pytest.raises(MeasureError):
+        measure.settled(float("nan"), 1.0, 0.1, "x")
+
+
+# EDGE DELAYS
+
+def comparator_pair(delay_rise, delay_fall):
+    t = np.arange(0, 4e-6, 0.1e-9)
+    triangle = np.abs(((t / 1e-6) % 1.0) - 0.5) - 0.25          # zero at 0.25 and 0.75 us in each period
+    rising = measure.crossings(t, triangle, 0.0, +1)
+    falling = measure.crossings(t, triangle, 0.0, -1)
+    out = np.zeros_like(t)
+    for up in rising:
+        after = [down for down in falling if down > up]
+        stop = (after[0] + delay_fall) if after else t[-1] + 1
+        out[(t >= up + delay_rise) & (t < stop)] = VDD
+    return t, triangle, out
+
+
+def test_edge_delays_per_direction():
+    t, triangle, out = comparator_pair(3e-9, 5e-9)
+    assert measure.edge_delays(t, triangle, t, out, VDD / 2, +1) == pytest.approx(3e-9, abs=0.15e-9)
+    assert measure.edge_delays(t, triangle, t, out, VDD / 2, -1, (0.5e-6, None)) == pytest.approx(5e-9, abs=0.15e-9)
+
+
+def test_edge_delay_without_output_edge_fails():
+    t, triangle, _ = comparator_pair(3e-9, 5e-9)
+    with pytest.raises(MeasureError):
+        measure.edge_delays(t, triangle, t, np.zeros_like(t), VDD / 2, +1)
+
+
+def test_spread_in_both_orders():
+    assert measure.spread([1.0, 3.0, 2.0]) == 2.0
+    assert measure.spread([3.0, 1.0, 2.0]) == 2.0
+    with pytest.raises(MeasureError):
+        measure.spread([1.0])
+
+
+# SPECTRA
+
+def test_tone_spectrum_known_distortion():
+    t = np.linspace(0, 400e-6, 400001)
+    v = 0.8 * np.sin(2 * np.pi * 5e3 * t) + 0.008 * np.sin(2 * np.pi * 10e3 * t) + 0.004 * np.sin(2 * np.pi * 15e3 * t)
+    result = measure.tone_spectrum(t, v, 5e3, 100e-6, 1)
+    assert result.fundamental == pytest.approx(0.8, rel=1e-3)
+    assert result.thd_db == pytest.approx(20 * np.log10(np.hypot(0.008, 0.004) / 0.8), abs=0.05)
+    assert result.thd_n_db >= result.thd_db - 0.01
+
+
+def test_tone_spectrum_ignores_the_carrier():
+    t = np.arange(0, 261e-6, 1e-9)
+    reference = 0.5 * np.sin(2 * np.pi * 5e3 * t)
+    triangle = 2 * np.abs(((t * 1e6) % 1.0) - 0.5) - 0.5             # +-0.5 at 1 MHz
+    pwm = np.where(reference > triangle, VDD, -VDD)
+    result = measure.tone_spectrum(t, pwm, 5e3, 60e-6, 1)
+    assert result.fundamental == pytest.approx(VDD, rel=0.01)
+    assert result.thd_db < -60
+
+
+def test_tone_window_outside_record_fails():
+    t = np.linspace(0, 100e-6, 1001)
+    with pytest.raises(MeasureError):
+        measure.tone_spectrum(t, np.sin(t), 5e3, 60e-6, 1)
+
+
+# TEST WORD
+
+def test_frame_decodes_counts():
+    bits = [0, 0, *frame_bits(1258, 839), 0, 0]
+    frames = measure.decode_frames(np.arange(len(bits)) * 1e-8, bits)
+    assert [(frame.count_p, frame.count_n) for frame in frames] == [(1258, 839)]
+    assert frames[0].start == pytest.approx(2e-8)
+
+
+def test_frame_with_bad_parity_fails():
+    bits = frame_bits(1258, 839)
+    bits[-2] ^= 1
+    with pytest.raises(MeasureError, match="parity"):
+        measure.decode_frames(np.arange(len(bits)) * 1e-8, bits)
+
+
+def test_frame_cut_by_test_low_fails():
+    # TEST falling mid-frame used to pull TWORD low: the rest of the counts and the stop bit read 0.
+    bits = frame_bits(1258, 839)
+    bits[14:] = [0] * (len(bits) - 14)
+    with pytest.raises(MeasureError):
+        measure.decode_frames(np.arange(len(bits)) * 1e-8, bits)
+
+
+def test_frame_cut_by_the_record_end_fails():
+    bits = frame_bits(1258, 839)[:20]
+    with pytest.raises(MeasureError, match="cut"):
+        measure.decode_frames(np.arange(len(bits)) * 1e-8, bits)
+
+
+def test_no_frame_fails():
+    with pytest.raises(MeasureError):
+        measure.decode_frames(np.arange(30) * 1e-8, [0] * 30)
+
+
+def test_transfer_error_sign_and_scale():
+    assert measure.transfer_error_pct(0.45, 0.225) == pytest.approx(0)
+    assert measure.transfer_error_pct(0.459, 0.225) == pytest.approx(1.0)
+    assert measure.transfer_error_pct(-0.45, 0.225) == pytest.approx(100)
+
+
+def test_read_wrdata_rejects_garbled_files(tmp_path):
+    path = tmp_path / "x.txt"
+    path.write_text("0 1 0 2\n1e-9 1 1e-9 nan\n")
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(path, ["a", "b"])
+    path.write_text("0 1 0\n")
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(path, ["a", "b"])
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(tmp_path / "missing.txt", ["a"])

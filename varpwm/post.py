@@ -1,0 +1,211 @@
+"""Figures of the whole-circuit benches, from the records that their decks write into $SIGNOFF_DIR."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+from .measure import FULL_SCALE_V, GAIN, MeasureError
+
+SETTLE = 60e-6                     # every whole-circuit bench settles this long before it measures
+WINDOW = 5e-6                      # the two self-check windows
+CARRIER_WEIGHT = 9 / 20            # pwm_sum units on the carrier, of 20 a side
+CLKT_HZ = 32.768e6
+
+
+def period_edges(record, vdd, start, stop):
+    """Rising CLKC edges from start to stop, so that windows hold whole carrier periods."""
+    edges = measure.crossings(*record["clkc"], vdd / 2, +1)
+    chosen = edges[(edges >= start - 1e-9) & (edges <= stop + 1e-9)]
+    if len(chosen) < 2:
+        raise MeasureError(f"fewer than two carrier edges between {start * 1e6:.1f} us and {stop * 1e6:.1f} us")
+    return chosen
+
+
+def difference(record, first, second):
+    (t, a), (_, b) = record[first], record[second]
+    return t, a - b
+
+
+def windows_agree(record, vdd, quantity, tolerance, what, start=SETTLE):
+    """The self-check: whole-period means of quantity over two successive 5 us windows agree."""
+    first = period_edges(record, vdd, start, start + WINDOW)
+    second = period_edges(record, vdd, start + WINDOW, start + 2 * WINDOW)
+    values = [measure.window_mean(*quantity, edges[0], edges[-1]) for edges in (first, second)]
+    measure.settled(*values, tolerance, what)
+    return values
+
+
+# IDLE
+
+def idle(folder, vdd):
+    record = measure.read_wrdata(folder / "idle.txt", ["outp", "outn", "clkc", "ivdd", "ipvdd"])
+    t, output = difference(record, "outp", "outn")
+    supply = t, -(record["ivdd"][1] + record["ipvdd"][1])
+    end = SETTLE + 4 * WINDOW
+    windows_agree(record, vdd, (t, output), 0.5e-3, "offset")
+    windows_agree(record, vdd, supply, 0.12e-3, "supply current")
+    edges = period_edges(record, vdd, SETTLE, end)
+    return {"supply_ma": measure.window_mean(*supply, edges[0], edges[-1]) * 1e3,
+            "offset_mv": abs(measure.window_mean(t, output, edges[0], edges[-1])) * 1e3}
+
+
+# EFFICIENCY
+
+def efficiency(folder, vdd):
+    record = measure.read_wrdata(folder / "efficiency.txt", ["outp", "outn", "clkc", "ivdd", "ipvdd", "iload", "pvdd", "pvss"])
+    t, output = difference(record, "outp", "outn")
+    pvdd = float(os.environ.get("SIGNOFF_PVDD", vdd))
+    load = t, output * record["iload"][1]
+    supply = t, -(vdd * record["ivdd"][1] + pvdd * record["ipvdd"][1])
+    end = SETTLE + 4 * WINDOW
+    load_w = windows_agree(record, vdd, load, 0.1e-3, "load power")
+    supply_w = windows_agree(record, vdd, supply, 0.1e-3, "supply power")
+    measure.settled(100 * load_w[0] / supply_w[0], 100 * load_w[1] / supply_w[1], 7.8, "efficiency")
+    edges = period_edges(record, vdd, SETTLE, end)
+    load_mw = measure.window_mean(*load, edges[0], edges[-1]) * 1e3
+    if abs(load_mw - 10) > 0.3:
+        raise MeasureError(f"the load takes {load_mw:.3f} mW, not 10 +- 0.3 mW")
+    eta = 100 * load_mw / (measure.window_mean(*supply, edges[0], edges[-1]) * 1e3)
+    return {"eta_pct": eta, "load_mw": load_mw,
+            "supply_bounce_v": supply_bounce(record, vdd, edges[0], edges[-1])}
+
+
+def supply_bounce(record, vdd, start, stop):
+    t, rail = difference(record, "pvdd", "pvss")
+    inside = (t >= start) & (t <= stop)
+    return float(np.max(np.abs(rail[inside] - vdd)))
+
+
+# EDGE DELAY
+
+def delay(folder, vdd):
+    names = ["cp", "cn", "cmp", "tri", "tref", "clkc", "outp", "outn", "pvdd", "pvss"]
+    figures, rising, falling = {}, [], []
+    for case in ("zero", "high", "low"):
+        record = measure.read_wrdata(folder / f"delay_{case}.txt", names)
+        t, comparator = difference(record, "cp", "cn")
+        t_out, out = record["cmp"]
+        end = SETTLE + 2 * WINDOW
+        halves = [(SETTLE, SETTLE + WINDOW), (SETTLE + WINDOW, end)]
+        for direction, store, label in ((+1, rising, "rise"), (-1, falling, "fall")):
+            means = [np.mean(measure.edge_delays(t, comparator, t_out, out, vdd / 2, direction, half)) for half in halves]
+            measure.settled(*means, 0.2e-9, f"{label} delay at {case} input")
+            value = np.mean(measure.edge_delays(t, comparator, t_out, out, vdd / 2, direction, (SETTLE, end)))
+            store.append(value)
+            figures[f"{label}_{case}_ns"] = value * 1e9
+        figures[f"ripple_ratio_{case}"] = ripple_ratio(t, comparator, record)
+        figures[f"supply_bounce_{case}_v"] = supply_bounce(record, vdd, SETTLE, end)
+    figures["rise_spread_ns"] = measure.spread(rising) * 1e9
+    figures["fall_spread_ns"] = measure.spread(falling) * 1e9
+    figures["spread_ns"] = max(figures["rise_spread_ns"], figures["fall_spread_ns"])
+    figures["supply_bounce_v"] = max(figures.pop(f"supply_bounce_{case}_v") for case in ("zero", "high", "low"))
+    return figures
+
+
+def ripple_ratio(t, comparator, record):
+    """Mean of |slope at the crossing / carrier share of that slope - 1| over the measured crossings."""
+    t_carrier, carrier = difference(record, "tri", "tref")
+    ratios = []
+    for direction in (+1, -1):
+        for crossing in measure.crossings(t, comparator, 0.0, direction):
+            if SETTLE <= crossing <= SETTLE + 2 * WINDOW:
+                step = 2e-9
+                total = (np.interp(crossing + step, t, comparator) - np.interp(crossing - step, t, comparator)) / (2 * step)
+                share = CARRIER_WEIGHT * (np.interp(crossing + step, t_carrier, carrier)
+                                          - np.interp(crossing - step, t_carrier, carrier)) / (2 * step)
+                ratios.append(abs(total / share - 1))
+    if not ratios:
+        raise MeasureError("no comparator crossing to take the ripple ratio from")
+    return float(np.mean(ratios))
+
+
+# TEST COUNT
+
+def count(folder, vdd):
+    record = measure.read_wrdata(folder / "count.txt", ["outp", "outn", "clkc", "clkt", "test", "tword", "inp", "inn"])
+    t, output = difference(record, "outp", "outn")
+    _, source = difference(record, "inp", "inn")
+    windows_agree(record, vdd, (t, output), 0.1 * 0.01 * GAIN * FULL_SCALE_V, "output")
+    times, bits = measure.sample_bits(*record["clkt"], *record["tword"], vdd / 2)
+    frame = measure.decode_frames(times, bits)[0]
+    test_rise = measure.crossings(*record["test"], vdd / 2, +1)
+    if len(test_rise) != 1:
+        raise MeasureError("TEST must rise once in the record")
+    edges = measure.crossings(*record["clkc"], vdd / 2, +1)
+    opening = edges[edges > test_rise[0]][0]
+    closing = edges[edges > opening][63]
+    if closing > frame.start:
+        raise MeasureError("the frame came out before its window closed")
+    full = (closing - opening) * CLKT_HZ
+    errors = [abs(counted - measure.high_fraction(*record[leg], vdd / 2, opening, closing) * full) / full * 100
+              for counted, leg in ((frame.count_p, "outp"), (frame.count_n, "outn"))]
+    mean_output = measure.window_mean(t, output, opening, closing)
+    mean_input = measure.window_mean(t, source, opening, closing)
+    return {"error_pct": max(errors), "error_p_pct": errors[0], "error_n_pct": errors[1],
+            "transfer_error_pct": measure.transfer_error_pct(mean_output, mean_input),
+            "count_p": frame.count_p, "count_n": frame.count_n, "output_v": mean_output}
+
+
+# TONE
+
+def tone(folder, vdd):
+    record = measure.read_wrdata(folder / "tone.txt", ["outp", "outn", "clkc", "inp", "inn"])
+    t, output = difference(record, "outp", "outn")
+    _, source = difference(record, "inp", "inn")
+    error = t, output - GAIN * source
+    windows_agree(record, vdd, error, 0.1 * 10 ** (-50 / 20) * GAIN * FULL_SCALE_V, "tracking error")
+    result = measure.tone_spectrum(t, output, 5e3, SETTLE, 1)
+    return {"thd_db": result.thd_db, "thd_n_db": result.thd_n_db, "fundamental_v": result.fundamental}
+
+
+# START-UP AND RECOVERY
+
+def startup(folder, vdd):
+    record = measure.read_wrdata(folder / "startup.txt", ["outp", "outn", "clkc", "inp", "inn"])
+    t, output = difference(record, "outp", "outn")
+    _, source = difference(record, "inp", "inn")
+    band = 0.01 * GAIN * FULL_SCALE_V
+    enable, overload_end, end = 10e-6, 90e-6, t[-1]
+    figures = {}
+    for name, start, final in (("settle_us", enable, (60e-6, 70e-6)), ("recovery_us", overload_end, (end - 10e-6, end))):
+        edges = period_edges(record, vdd, *final)
+        final_value = measure.window_mean(t, output, edges[0], edges[-1])
+        wanted = GAIN * measure.window_mean(t, source, edges[0], edges[-1])
+        if abs(final_value - wanted) > band:
+            raise MeasureError(f"{name}: the output settles at {final_value:.4f} V, not twice the input ({wanted:.4f} V)")
+        for leg in ("outp", "outn"):
+            rises = measure.crossings(*record[leg], vdd / 2, +1)
+            if np.any(np.histogram(rises, edges)[0] == 0):
+                raise MeasureError(f"{name}: {leg} misses a carrier period in its final window")
+        middle = (final[0] + final[1]) / 2
+        measure.settled(measure.window_mean(t, output, *period_edges(record, vdd, final[0], middle)[[0, -1]]),
+                        measure.window_mean(t, output, *period_edges(record, vdd, middle, final[1])[[0, -1]]),
+                        0.1 * band, f"{name} final value")
+        edges = period_edges(record, vdd, start, final[1])
+        means = measure.interval_means(t, output, edges)
+        outside = np.nonzero(np.abs(means - final_value) > band)[0]
+        figures[name] = ((edges[outside[-1] + 1] if len(outside) else edges[0]) - start) * 1e6
+    return figures
+
+
+BENCHES = {"idle": idle, "efficiency": efficiency, "delay": delay, "count": count, "tone": tone, "startup": startup}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        sys.exit(f"usage: python3 -m varpwm.post {{{'|'.join(BENCHES)}}}")
+    folder = Path(os.environ["SIGNOFF_DIR"]) if "SIGNOFF_DIR" in os.environ else Path.cwd()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    try:
+        figures = BENCHES[argv[0]](folder, vdd)
+    except MeasureError as error:
+        sys.exit(f"{argv[0]}: no figure, {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
