@@ -70,7 +70,7 @@ def delay_records(path, rise, fall):
         cn = (t_fine, VDD * 0.58 - difference / 2)
         signals = [cp, cn, cmp, tri, constant(start, end, VDD / 2), clock_pwl(start, end, CARRIER_HZ, 58.5e-6),
                    constant(start, end, 0.0), constant(start, end, 0.0), constant(start, end, VDD + 0.02),
-                   constant(start, end, 0.0)]
+                   constant(start, end, 0.0)] + [constant(start, end, 0.3)] * 6
         write(path / f"delay_{case}.txt", *sample_pwl(signals))
 
 
@@ -85,6 +85,7 @@ def test_delay_spread_takes_the_worse_edge(tmp_path, worse):
     assert figures["rise_high_ns"] == pytest.approx(wide["high"] * 1e9 if worse == "rise" else 3.2, abs=0.05)
     assert figures["ripple_ratio_zero"] < 0.02
     assert figures["supply_bounce_v"] == pytest.approx(0.02, abs=1e-6)
+    assert figures["device_stress_v"] == pytest.approx(VDD + 0.02, abs=1e-6)
 
 
 def startup_record(path, output):

@@ -13,6 +13,7 @@ SETTLE = 60e-6                     # every whole-circuit bench settles this long
 WINDOW = 5e-6                      # the two self-check windows
 CARRIER_WEIGHT = 9 / 20            # pwm_sum units on the carrier, of 20 a side
 CLKT_HZ = 32.768e6
+GATES = [f"gate_{kind}{leg}" for leg in "pn" for kind in ("h", "l", "c")]
 
 
 def period_edges(record, vdd, start, stop):
@@ -55,7 +56,7 @@ def idle(folder, vdd):
 # EFFICIENCY
 
 def efficiency(folder, vdd):
-    record = measure.read_wrdata(folder / "efficiency.txt", ["outp", "outn", "clkc", "ivdd", "ipvdd", "iload", "pvdd", "pvss"])
+    record = measure.read_wrdata(folder / "efficiency.txt", ["outp", "outn", "clkc", "ivdd", "ipvdd", "iload", "pvdd", "pvss", *GATES])
     t, output = difference(record, "outp", "outn")
     pvdd = float(os.environ.get("SIGNOFF_PVDD", vdd))
     load = t, output * record["iload"][1]
@@ -70,7 +71,8 @@ def efficiency(folder, vdd):
         raise MeasureError(f"the load takes {load_mw:.3f} mW, not 10 +- 0.3 mW")
     eta = 100 * load_mw / (measure.window_mean(*supply, edges[0], edges[-1]) * 1e3)
     return {"eta_pct": eta, "load_mw": load_mw,
-            "supply_bounce_v": supply_bounce(record, vdd, edges[0], edges[-1])}
+            "supply_bounce_v": supply_bounce(record, vdd, edges[0], edges[-1]),
+            "device_stress_v": device_stress(record, edges[0], edges[-1])}
 
 
 def supply_bounce(record, vdd, start, stop):
@@ -79,10 +81,19 @@ def supply_bounce(record, vdd, start, stop):
     return float(np.max(np.abs(rail[inside] - vdd)))
 
 
+def device_stress(record, start, stop):
+    """Largest voltage across any bridge device: each leg to both rails, each gate to its leg, and the rails."""
+    pairs = [("outp", "pvdd"), ("outp", "pvss"), ("outn", "pvdd"), ("outn", "pvss"), ("pvdd", "pvss")]
+    pairs += [(f"gate_{kind}{leg}", f"out{leg}") for leg in "pn" for kind in ("h", "l", "c")]
+    t = record["outp"][0]
+    inside = (t >= start) & (t <= stop)
+    return max(float(np.max(np.abs(difference(record, *pair)[1][inside]))) for pair in pairs)
+
+
 # EDGE DELAY
 
 def delay(folder, vdd):
-    names = ["cp", "cn", "cmp", "tri", "tref", "clkc", "outp", "outn", "pvdd", "pvss"]
+    names = ["cp", "cn", "cmp", "tri", "tref", "clkc", "outp", "outn", "pvdd", "pvss", *GATES]
     figures, rising, falling = {}, [], []
     for case in ("zero", "high", "low"):
         record = measure.read_wrdata(folder / f"delay_{case}.txt", names)
@@ -98,10 +109,12 @@ def delay(folder, vdd):
             figures[f"{label}_{case}_ns"] = value * 1e9
         figures[f"ripple_ratio_{case}"] = ripple_ratio(t, comparator, record)
         figures[f"supply_bounce_{case}_v"] = supply_bounce(record, vdd, SETTLE, end)
+        figures[f"device_stress_{case}_v"] = device_stress(record, SETTLE, end)
     figures["rise_spread_ns"] = measure.spread(rising) * 1e9
     figures["fall_spread_ns"] = measure.spread(falling) * 1e9
     figures["spread_ns"] = max(figures["rise_spread_ns"], figures["fall_spread_ns"])
-    figures["supply_bounce_v"] = max(figures.pop(f"supply_bounce_{case}_v") for case in ("zero", "high", "low"))
+    for name in ("supply_bounce", "device_stress"):
+        figures[f"{name}_v"] = max(figures.pop(f"{name}_{case}_v") for case in ("zero", "high", "low"))
     return figures
 
 
