@@ -1,0 +1,39 @@
+PYTHON ?= python3
+CONFIG := signoff/varpwm.toml
+CORNER ?= tt
+BENCH ?= tone
+
+.PHONY: all rtl tables test signoff check bench tone clean
+
+all: rtl
+
+# LOGIC
+rtl: build/tcount.vvp
+
+build/tcount.vvp: rtl/tcount.sv rtl/tcount_cosim.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ -s tcount_cosim $^
+
+# SIZING TABLES
+tables:
+	$(PYTHON) design/sweep_tables.py
+
+# TESTS AND SIGN-OFF
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+check: test signoff
+
+bench: rtl
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# MAIN JOB
+tone: rtl
+	signoff sim $(CONFIG) tone --corner tt
+	$(PYTHON) -m varpwm.plot $$(ls -d build/signoff/varpwm*/spec/tone/tt* | head -1)/tone.txt doc/tone_tt.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,27 @@
+* BOND WIRES
+lvdd vdd_pad vdd_bond 1n
+rvdd vdd_bond vdd 0.1
+lvss vss vss_bond 1n
+rvss vss_bond 0 0.1
+lpvdd pvdd_pad pvdd_bond 1n
+rpvdd pvdd_bond pvdd 0.1
+lpvss pvss pvss_bond 1n
+rpvss pvss_bond 0 0.1
+
+* BIAS CURRENT
+iibias vdd_pad ibias 10u
+
+* CARRIER CLOCK
+vclkc clkc_src 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
+rclkc clkc_src clkc 50
+
+* SIGNAL SOURCE IMPEDANCE
+rinp inp_src inp 100
+rinn inn_src inn 100
+ren en_src en 50
+
+* RECEIVER
+rrecv outp recv 16
+lrecv recv outn 44u
+
+xdut inp inn ibias clkc en outp outn vdd vss pvdd pvss varpwm

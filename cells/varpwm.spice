@@ -1,0 +1,27 @@
+.subckt varpwm inp inn ibias clkc en outp outn vdd vss pvdd pvss
+xbias ibias en ib1 ib2 ib3 ib4 vdd vss bias
+xint1 inp inn outp outn int1p int1n ib1 vdd vss int1
+xint2 int1p int1n lfp lfn ib2 vdd vss int2
+xcarrier clkc tri tref ib3 en vdd vss carrier
+xcore lfp lfn inp inn tri tref cmp ib4 vdd vss pwm_core
+xbridge cmp en outp outn vdd vss pvdd pvss bridge
+
+* WIRE LOADS
+* Estimated at 0.1 fF/um over about 200 um of route between blocks
+xw1 int1p vss cparasitic c=20f
+xw2 int1n vss cparasitic c=20f
+xw3 lfp vss cparasitic c=20f
+xw4 lfn vss cparasitic c=20f
+xw5 tri vss cparasitic c=30f
+xw6 tref vss cparasitic c=30f
+xw7 cmp vss cparasitic c=15f
+xw8 ib1 vss cparasitic c=20f
+xw9 ib2 vss cparasitic c=20f
+xw10 ib3 vss cparasitic c=20f
+xw11 ib4 vss cparasitic c=20f
+* Rf taps the legs at the pads, 300 um across the bridge
+xw12 outp vss cparasitic c=60f
+xw13 outn vss cparasitic c=60f
+xw14 inp vss cparasitic c=40f
+xw15 inn vss cparasitic c=40f
+.ends varpwm

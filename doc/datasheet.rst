@@ -1,0 +1,45 @@
+varpwm datasheet
+================
+
+varpwm drives a bridge-tied 16 ohm + 44 uH receiver from a differential analog input with a gain
+of two, using two-level PWM at the 1 MHz carrier clock. The input is fed forward onto the comparator
+beside the carrier, so the loop filter carries only error and ripple. Supply is 1.08 V to 1.32 V,
+temperature -10 C to 70 C, devices sg13_lv with rppd resistors and cap_cmim capacitors.
+
+Operation
+---------
+
+- EN low holds both legs low and turns every bias off. EN high starts the bias, the carrier and the
+  loop. The legs are complementary, so the receiver sees a +-VDD square wave whose mean follows twice
+  the input.
+- The first integrator sums the input through Rin and the legs through Rf, so the loop regulates
+  the leg voltages at the pins. The second integrator adds a zero for phase lead.
+- The carrier charge current is VDD/R_T, so the carrier amplitude and the integrators both scale as
+  1/(R C) and the loop bandwidth holds over corners.
+- TEST high starts the test counter. After each window of 64 CLKC periods it shifts a 27-bit frame
+  out on TWORD, one bit per CLKT cycle: start 1, OUTP high count, OUTN high count, even parity,
+  stop 1. A frame in progress finishes before TEST low resets the counter.
+
+Figures
+-------
+
+Every figure below comes from the schematic with the kit's corner models, from the signoff run
+named in the README. No figure comes from the model or from an extracted layout yet.
+
+=========================== ================== ======= ======= ======= =======
+Figure                      Limit              tt      ss_hot  ss_cold ff_cold
+=========================== ================== ======= ======= ======= =======
+Input noise, 20 Hz-20 kHz   at most 12 uVrms   9.32    10.77   8.98    8.12
+int1 phase margin, dm / cm  55 / 45 deg        90 / 71 92 / 73 101 / 78 86 / 68
+int2 phase margin, dm / cm  55 / 45 deg        86 / 78 88 / 80 91 / 84 83 / 77
+Carrier start-up            at most 20 us      5       7       9       4
+Carrier servo overshoot     at most 25 %       9.9     9.9     10.0    10.2
+Bridge dead time (25 mA)    at most 3 ns       0.33    0.50    0.50    0.23
+Bridge supply bounce        at most 0.1 V      0.054   0.052   0.051   0.065
+Bridge device stress        at most 1.65 V     1.37    1.32    1.34    1.44
+=========================== ================== ======= ======= ======= =======
+
+The figures of the whole circuit (edge-delay spread, efficiency, idle current, offset, test count,
+DC transfer, tone THD, start-up and recovery) are not available: the whole-circuit transient stops
+in ngspice before its measurement window, as recorded in the failure notes. THD+N and the loop phase
+margin from the model are not available because the model is not built yet.
