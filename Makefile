@@ -32,8 +32,8 @@ bench: rtl
 
 # MAIN JOB
 tone: rtl
-	signoff sim $(CONFIG) tone --corner tt
-	$(PYTHON) -m varpwm.plot $$(ls -d build/signoff/varpwm*/spec/tone/tt* | head -1)/tone.txt doc/tone_tt.png
+	signoff sim $(CONFIG) tone_long --corner tt
+	$(PYTHON) -m varpwm.plot build/signoff/varpwm.sim.tone_long/spec/tone_long/tt/tone.txt doc/tone_tt.png
 
 clean:
 	rm -rf build

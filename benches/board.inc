@@ -25,3 +25,10 @@ rrecv outp recv 16
 lrecv recv outn 44u
 
 xdut inp inn ibias clkc en outp outn vdd vss pvdd pvss varpwm
+
+* TIMESTEP GUARD
+* High-impedance digital probes on the comparator output and both legs. Each threshold crossing
+* makes ngspice place a timepoint on the edge, so no step straddles the comparator-to-bridge
+* cascade, which otherwise ends the run with 'timestep too small'.
+abridge_guard [xdut.cmp outp outn] [guard_cmp guard_outp guard_outn] guard_bridge
+.model guard_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)

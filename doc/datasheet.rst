@@ -40,6 +40,6 @@ Bridge device stress        at most 1.65 V     1.37    1.32    1.34    1.44
 =========================== ================== ======= ======= ======= =======
 
 The figures of the whole circuit (edge-delay spread, efficiency, idle current, offset, test count,
-DC transfer, tone THD, start-up and recovery) are not available: the whole-circuit transient stops
-in ngspice before its measurement window, as recorded in the failure notes. THD+N and the loop phase
+DC transfer, tone THD, start-up and recovery) are not available yet: the whole-circuit transient is too slow to
+finish within the CI limits, as recorded in the failure notes. THD+N and the loop phase
 margin from the model are not available because the model is not built yet.

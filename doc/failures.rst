@@ -81,4 +81,15 @@ Whole circuit
   receiver as 16 ohm alone, catch sections three times wider  stops
   ========================================================== =====================================
 
-  Until this is solved, no whole-circuit row is measured, and each stands in ``signoff/pending``.
+  Narrowing the netlist showed that the bridge with its bond wires is enough: the bridge bench
+  alone, run for 60 us with a 25 ns largest step, stops the same way at 41 us, while its own 1 ns
+  largest step over 18 us had hidden it. Runs of the count bench, whose d_cosim bridges watch the
+  legs, went on without a stop. A digital probe (adc_bridge, no analog load) on the comparator output
+  and both legs now makes ngspice place a timepoint on every switching edge, and idle at tt then ran
+  30 us past its earlier stop at 8.3 us. The probe is in ``benches/board.inc``.
+
+- **Whole-circuit runs are too slow for CI.** The transient costs 9 s to 25 s of CPU a
+  microsecond (the bridge alone about 1.7 s), so idle needs about 14 min and tone about 45 min. The
+  whole-circuit benches therefore run in CI with a 1 minute limit (3 minutes in ``signoff run``) and
+  stop there, and their rows
+  stand in ``signoff/pending`` until the runs are faster.

@@ -66,8 +66,10 @@ bench named, with the kit's corner models. None comes from the model or from an 
 | comparator spread, worse edge (project) | pwm_cmp | (2 ns row on the whole circuit) | 0.38 | 0.29 | 0.40 | 0.46 |
 
 Every whole-circuit bench (delay, efficiency, idle, count, tone, startup) exists and runs in CI, but
-ngspice stops with "timestep too small" at a bridge switching edge before the measurement window,
-so no whole-circuit figure exists yet (see doc/failures.rst). Those rows, the model, the logic's
+none finishes there: a run costs 9 s to 25 s of CPU a microsecond, and the benches stop at a limit
+that keeps CI within its time. Before the timestep guard in benches/board.inc, ngspice also
+stopped with "timestep too small" at a bridge switching edge (see doc/failures.rst). So no
+whole-circuit figure exists yet. Those rows, the model, the logic's
 bench and flow, the drawn pwm_core and the planted faults are listed in `signoff/pending`.
 
 ## Tools
@@ -81,7 +83,7 @@ Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3.11 with numpy, scipy
 ## Use
 
 A 5 kHz tone through the whole circuit at tt, with a PNG of the output in doc/tone_tt.png
-(this stops early today, as said above):
+(the run takes about 45 minutes of CPU):
 
     make tone
 
