@@ -83,7 +83,7 @@ Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3.11 with numpy, scipy
 ## Use
 
 A 5 kHz tone through the whole circuit at tt, with a PNG of the output in doc/tone_tt.png
-(the run takes about 45 minutes of CPU):
+(an estimated 45 minutes of CPU, from the cost of shorter runs):
 
     make tone
 
