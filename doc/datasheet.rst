@@ -39,7 +39,10 @@ Bridge supply bounce        at most 0.1 V      0.054   0.052   0.051   0.065
 Bridge device stress        at most 1.65 V     1.37    1.32    1.34    1.44
 =========================== ================== ======= ======= ======= =======
 
-The figures of the whole circuit (edge-delay spread, efficiency, idle current, offset, test count,
+One whole-circuit run was taken by hand outside CI, the idle deck at tt on the schematic, run to
+its end: 0.602 mA of idle supply current (limit 1.2 mA) and 0.0002 mV of offset without mismatch.
+
+The other figures of the whole circuit (edge-delay spread, efficiency, offset over mismatch, test count,
 DC transfer, tone THD, start-up and recovery) are not available yet: the whole-circuit transient is too slow to
 finish within the CI limits, as recorded in the failure notes. THD+N and the loop phase
 margin from the model are not available because the model is not built yet.

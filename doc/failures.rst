@@ -86,7 +86,8 @@ Whole circuit
   largest step over 18 us had hidden it. Runs of the count bench, whose d_cosim bridges watch the
   legs, went on without a stop. A digital probe (adc_bridge, no analog load) on the comparator output
   and both legs now makes ngspice place a timepoint on every switching edge, and idle at tt then ran
-  30 us past its earlier stop at 8.3 us. The probe is in ``benches/board.inc``.
+  its whole 82 us (1981 s of CPU) where it had stopped at 8.3 us. The probe is in
+  ``benches/board.inc``.
 
 - **Whole-circuit runs are too slow for CI.** The transient costs 9 s to 25 s of CPU a
   microsecond (the bridge alone about 1.7 s), so idle needs about 14 min and tone about 45 min. The
