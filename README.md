@@ -68,9 +68,15 @@ bench named, with the kit's corner models. None comes from the model or from an 
 Every whole-circuit bench (delay, efficiency, idle, count, tone, startup) exists and runs in CI, but
 none finishes there: a run costs 9 s to 25 s of CPU a microsecond, and the benches stop at a limit
 that keeps CI within its time. Before the timestep guard in benches/board.inc, ngspice also
-stopped with "timestep too small" at a bridge switching edge (see doc/failures.rst). So no
-whole-circuit figure exists yet. Those rows, the model, the logic's
-bench and flow, the drawn pwm_core and the planted faults are listed in `signoff/pending`.
+stopped with "timestep too small" at a bridge switching edge (see doc/failures.rst). So CI gives
+no whole-circuit figure yet. Those rows, the model, the logic's bench and flow, the drawn pwm_core
+and the planted faults are listed in `signoff/pending`.
+
+One idle run at tt was taken by hand outside CI: the deck that
+`signoff sim signoff/varpwm.toml idle --corner tt` writes, run to its end in ngspice and measured by
+`python3 -m varpwm.post idle`. It covered 82 us in 1981 s of CPU with no stop, and gave 0.602 mA of
+idle supply current against the 1.2 mA limit and 0.0002 mV of offset without mismatch (the offset
+row needs its ten mismatch samples, which were not run).
 
 ## Tools
 
