@@ -15,15 +15,12 @@ ven en_src 0 pwl(0 0 1u 0 1.001u {vdd})
 .tran 1n 72u 0 5n
 
 .control
-run
-wrdata delay_zero.txt v(xdut.xcore.cp) v(xdut.xcore.cn) v(xdut.cmp) v(xdut.tri) v(xdut.tref) v(clkc) v(outp) v(outn) v(pvdd) v(pvss) v(xdut.xbridge.gate_hp) v(xdut.xbridge.gate_lp) v(xdut.xbridge.gate_cp) v(xdut.xbridge.gate_hn) v(xdut.xbridge.gate_ln) v(xdut.xbridge.gate_cn)
-alterparam dcin=0.9
-reset
-run
-wrdata delay_high.txt v(xdut.xcore.cp) v(xdut.xcore.cn) v(xdut.cmp) v(xdut.tri) v(xdut.tref) v(clkc) v(outp) v(outn) v(pvdd) v(pvss) v(xdut.xbridge.gate_hp) v(xdut.xbridge.gate_lp) v(xdut.xbridge.gate_cp) v(xdut.xbridge.gate_hn) v(xdut.xbridge.gate_ln) v(xdut.xbridge.gate_cn)
-alterparam dcin=-0.9
-reset
-run
-wrdata delay_low.txt v(xdut.xcore.cp) v(xdut.xcore.cn) v(xdut.cmp) v(xdut.tri) v(xdut.tref) v(clkc) v(outp) v(outn) v(pvdd) v(pvss) v(xdut.xbridge.gate_hp) v(xdut.xbridge.gate_lp) v(xdut.xbridge.gate_cp) v(xdut.xbridge.gate_hn) v(xdut.xbridge.gate_ln) v(xdut.xbridge.gate_cn)
+set probes = ( v(xdut.xcore.cp) v(xdut.xcore.cn) v(xdut.cmp) v(xdut.tri) v(xdut.tref) v(clkc) v(outp) v(outn) v(pvdd) v(pvss) v(xdut.xbridge.gate_hp) v(xdut.xbridge.gate_lp) v(xdut.xbridge.gate_cp) v(xdut.xbridge.gate_hn) v(xdut.xbridge.gate_ln) v(xdut.xbridge.gate_cn) )
+foreach share 0 0.9 -0.9
+  alterparam dcin=$share
+  reset
+  run
+  wrdata delay_{$share}.txt $probes
+end
 .endc
 .end

@@ -57,7 +57,7 @@ def test_count_without_record_fails(tmp_path):
 
 def delay_records(path, rise, fall):
     """Three DC cases with the given comparator delays (s) for zero, high and low input."""
-    for case, offset in (("zero", 0.0), ("high", 0.08), ("low", -0.08)):
+    for (case, share), offset in zip(post.DC_CASES.items(), (0.0, 0.08, -0.08)):
         start, end = 58e-6, 72e-6
         peaks = np.arange(start - 0.5e-6, end + 1e-6, 0.5e-6)
         tri = (peaks, VDD / 2 + np.where(np.round((peaks - 0.5e-6) * 2e6) % 2 == 0, -0.125, 0.125))
@@ -71,7 +71,7 @@ def delay_records(path, rise, fall):
         signals = [cp, cn, cmp, tri, constant(start, end, VDD / 2), clock_pwl(start, end, CARRIER_HZ, 58.5e-6),
                    constant(start, end, 0.0), constant(start, end, 0.0), constant(start, end, VDD + 0.02),
                    constant(start, end, 0.0)] + [constant(start, end, 0.3)] * 6
-        write(path / f"delay_{case}.txt", *sample_pwl(signals))
+        write(path / f"delay_{share}.txt", *sample_pwl(signals))
 
 
 @pytest.mark.parametrize("worse", ["rise", "fall"])

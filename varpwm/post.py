@@ -14,6 +14,7 @@ WINDOW = 5e-6                      # the two self-check windows
 CARRIER_WEIGHT = 9 / 20            # pwm_sum units on the carrier, of 20 a side
 CLKT_HZ = 32.768e6
 GATES = [f"gate_{kind}{leg}" for leg in "pn" for kind in ("h", "l", "c")]
+DC_CASES = {"zero": "0", "high": "0.9", "low": "-0.9"}   # delay bench records, by share of full scale
 
 
 def period_edges(record, vdd, start, stop):
@@ -84,7 +85,7 @@ def supply_bounce(record, vdd, start, stop):
 def device_stress(record, start, stop):
     """Largest voltage across any bridge device: each leg to both rails, each gate to its leg, and the rails."""
     pairs = [("outp", "pvdd"), ("outp", "pvss"), ("outn", "pvdd"), ("outn", "pvss"), ("pvdd", "pvss")]
-    pairs += [(f"gate_{kind}{leg}", f"out{leg}") for leg in "pn" for kind in ("h", "l", "c")]
+    pairs += [(gate, f"out{gate[-1]}") for gate in GATES]
     t = record["outp"][0]
     inside = (t >= start) & (t <= stop)
     return max(float(np.max(np.abs(difference(record, *pair)[1][inside]))) for pair in pairs)
@@ -95,8 +96,8 @@ def device_stress(record, start, stop):
 def delay(folder, vdd):
     names = ["cp", "cn", "cmp", "tri", "tref", "clkc", "outp", "outn", "pvdd", "pvss", *GATES]
     figures, rising, falling = {}, [], []
-    for case in ("zero", "high", "low"):
-        record = measure.read_wrdata(folder / f"delay_{case}.txt", names)
+    for case, share in DC_CASES.items():
+        record = measure.read_wrdata(folder / f"delay_{share}.txt", names)
         t, comparator = difference(record, "cp", "cn")
         t_out, out = record["cmp"]
         end = SETTLE + 2 * WINDOW
@@ -114,7 +115,7 @@ def delay(folder, vdd):
     figures["fall_spread_ns"] = measure.spread(falling) * 1e9
     figures["spread_ns"] = max(figures["rise_spread_ns"], figures["fall_spread_ns"])
     for name in ("supply_bounce", "device_stress"):
-        figures[f"{name}_v"] = max(figures.pop(f"{name}_{case}_v") for case in ("zero", "high", "low"))
+        figures[f"{name}_v"] = max(figures.pop(f"{name}_{case}_v") for case in DC_CASES)
     return figures
 
 
