@@ -3,7 +3,7 @@ CONFIG := signoff/varpwm.toml
 CORNER ?= tt
 BENCH ?= tone
 
-.PHONY: all rtl tables test signoff check bench tone clean
+.PHONY: all rtl tables test signoff check bench tone speed crossed clean
 
 all: rtl
 
@@ -32,8 +32,16 @@ bench: rtl
 
 # MAIN JOB
 tone: rtl
-	signoff sim $(CONFIG) tone_long --corner tt
-	$(PYTHON) -m varpwm.plot build/signoff/varpwm.sim.tone_long/spec/tone_long/tt/tone.txt doc/tone_tt.png
+	signoff sim $(CONFIG) tone --corner tt
+	$(PYTHON) -m varpwm.plot build/signoff/varpwm.sim.tone/spec/tone/tt/tone.txt doc/tone_tt.png
+
+# SIMULATION SPEED
+speed: rtl
+	signoff sim $(CONFIG) speed --corner tt
+
+# CROSSED CORNERS
+crossed:
+	$(PYTHON) design/crossed.py
 
 clean:
 	rm -rf build

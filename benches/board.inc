@@ -3,10 +3,15 @@ lvdd vdd_pad vdd_bond 1n
 rvdd vdd_bond vdd 0.1
 lvss vss vss_bond 1n
 rvss vss_bond 0 0.1
-lpvdd pvdd_pad pvdd_bond 1n
-rpvdd pvdd_bond pvdd 0.1
-lpvss pvss pvss_bond 1n
-rpvss pvss_bond 0 0.1
+* PVDD and PVSS have two pads each.
+lpvdd1 pvdd_pad pvdd_bond1 1n
+rpvdd1 pvdd_bond1 pvdd 0.1
+lpvdd2 pvdd_pad pvdd_bond2 1n
+rpvdd2 pvdd_bond2 pvdd 0.1
+lpvss1 pvss pvss_bond1 1n
+rpvss1 pvss_bond1 0 0.1
+lpvss2 pvss pvss_bond2 1n
+rpvss2 pvss_bond2 0 0.1
 
 * BIAS CURRENT
 iibias vdd_pad ibias 10u
@@ -19,6 +24,14 @@ rclkc clkc_src clkc 50
 rinp inp_src inp 100
 rinn inn_src inn 100
 ren en_src en 50
+
+* PIN CAPACITANCE
+* Pad, protection and route, about 1 pF on every input pin. It also rounds the corners of the
+* ideal source edges.
+cpin_clkc clkc 0 1p
+cpin_en en 0 1p
+cpin_inp inp 0 1p
+cpin_inn inn 0 1p
 
 * RECEIVER
 rrecv outp recv 16

@@ -1,10 +1,12 @@
 * TEST COUNTER
-* CLKT starts at the end of settling. TEST follows 1.2 us (37 cycles) later, so the counter has
+* CLKT starts at the end of settling. TEST follows 1.2 us (39 cycles) later, so the counter has
 * been held in reset with its clock running before the first window opens.
-vclkt clkt_src 0 pulse(0 {vdd} 60u 1n 1n 14.259n 30.518n)
+vclkt clkt_src 0 pulse(0 {vdd} 21u 1n 1n 14.259n 30.518n)
 rclkt clkt_src clkt 50
-vtest test_src 0 pwl(0 0 61.2u 0 61.201u {vdd})
+vtest test_src 0 pwl(0 0 22.2u 0 22.201u {vdd})
 rtest test_src test 50
+cpin_clkt clkt 0 1p
+cpin_test test 0 1p
 
 * One threshold at mid-supply, because Icarus counts 0 to x and x to 1 as two edges.
 abridge_in [clkt test clkc outp outn] [d_clkt d_test d_clkc d_outp d_outn] counter_in

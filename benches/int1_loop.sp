@@ -12,7 +12,7 @@ rsourcep mid inp 100
 rsourcen mid inn 100
 
 * INT1 OPENED AT THE OTA OUTPUTS
-xnet inp inn legp legn outp outn gp gn sense vdd 0 int1_net
+xnet inp inn legp legn outp outn gp gn sense 0 vdd 0 int1_net
 xota gp gn otap otan sense ib vdd 0 int1_ota
 
 * Middlebrook probe. The series sources and the shunt currents are switched

@@ -9,7 +9,7 @@ vsum summid 0 {0.58*vdd}
 ibias vdd ib dc 10u
 
 * INT2 OPENED AT THE OTA OUTPUTS
-xnet inp inn outp outn gp gn sense vdd 0 int2_net
+xnet inp inn outp outn gp gn sense 0 vdd 0 int2_net
 xota gp gn otap otan sense ib vdd 0 int2_ota
 
 * Middlebrook probe. The series sources and the shunt currents are switched

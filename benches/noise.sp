@@ -12,7 +12,7 @@ rsourcep sourcep inp 100
 rsourcen sourcen inn 100
 
 * DEVICE UNDER TEST
-xdut inp inn legp legn outp outn ib vdd 0 int1
+xdut inp inn legp legn outp outn ib 0 vdd 0 int1
 
 * INT2 INPUT AS LOAD, R2 TO ITS VIRTUAL GROUND
 xloadp1 outp loadp 0 rppd w=0.5u l=97.8u b=3

@@ -1,4 +1,4 @@
-varpwm 5 kHz tone at -1 dBFS
+varpwm 10 kHz tone at -1 dBFS
 
 .include ../cells/varpwm.spice
 .include board.inc
@@ -7,12 +7,12 @@ varpwm 5 kHz tone at -1 dBFS
 .param amplitude=0.4011
 vvdd vdd_pad 0 {vdd}
 vpvdd pvdd_pad 0 {pvdd}
-vinp inp_src 0 sin({vdd/2} {amplitude/2} 5k)
-vinn inn_src 0 sin({vdd/2} {-amplitude/2} 5k)
+vinp inp_src 0 sin({vdd/2} {amplitude/2} 10k)
+vinn inn_src 0 sin({vdd/2} {-amplitude/2} 10k)
 ven en_src 0 pwl(0 0 1u 0 1.001u {vdd})
 
 .save v(outp) v(outn) v(clkc) v(inp) v(inn)
-.tran 1n 262u 0 5n
+.tran 1n 121u 0 5n
 
 .control
 run

@@ -55,7 +55,7 @@ xmoff2 drain2 offgate vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * INTEGRATOR NETWORK
 
-.subckt int1_net inp inn legp legn outp outn gp gn sense vdd vss
+.subckt int1_net inp inn legp legn outp outn gp gn sense hold vdd vss
 
 * Rin = 2 units, Rf = 4 units of 20 kohm
 xrin1a inp in1 vss rppd w=1u l=18.45u b=3
@@ -77,6 +77,13 @@ xc1b gn outp cap_cmim w=81.6u l=81.6u
 xc2a gp outn cap_cmim w=81.6u l=81.6u
 xc2b gp outn cap_cmim w=81.6u l=81.6u
 
+* Reset switches. They short the two outputs and the two summing nodes, so C1 keeps no
+* differential charge while the common mode of each side stays where its own loop puts it.
+* Shorting each C1 alone would tie the output common mode to the summing nodes, which
+* the low legs pull to a third of the supply, and the OTA then settles near ground.
+xmhold_out outp hold outn vss sg13_lv_nmos w=4u l=0.13u      $ 19 kohm at ss_cold, 0.4 us with C1
+xmhold_in gp hold gn vss sg13_lv_nmos w=4u l=0.13u
+
 * Clamps. Each device is gated by the opposite output, so it turns on with the
 * differential swing and leaks only nanoamps inside the normal ripple.
 xmclampn1 gn outn outp vss sg13_lv_nmos w=0.5u l=0.13u
@@ -96,7 +103,7 @@ xcsense2 outn sense cap_cmim w=11.5u l=11.5u
 
 * The OTA and its network are kept as separate subcircuits so that the loop
 * benches can open the loop at the OTA outputs.
-.subckt int1 inp inn legp legn outp outn ib vdd vss
-xnet inp inn legp legn outp outn gp gn sense vdd vss int1_net
+.subckt int1 inp inn legp legn outp outn ib hold vdd vss
+xnet inp inn legp legn outp outn gp gn sense hold vdd vss int1_net
 xota gp gn outp outn sense ib vdd vss int1_ota
 .ends int1

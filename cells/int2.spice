@@ -55,7 +55,7 @@ xmoff2 drain2 offgate vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * INTEGRATOR NETWORK
 
-.subckt int2_net inp inn outp outn gp gn sense vdd vss
+.subckt int2_net inp inn outp outn gp gn sense hold vdd vss
 
 * R2 = 2 units, Rz = 1 unit of 200 kohm
 xr2p1 inp in1 vss rppd w=0.5u l=97.8u b=3
@@ -70,6 +70,15 @@ xc1a zero1 outp cap_cmim w=89.4u l=89.4u
 xc1b zero1 outp cap_cmim w=89.4u l=89.4u
 xc2a zero2 outn cap_cmim w=89.4u l=89.4u
 xc2b zero2 outn cap_cmim w=89.4u l=89.4u
+
+* Reset switches. The outputs are shorted together and the zero nodes together, so C2 keeps
+* no differential charge. R2 is shorted as well, so the summing nodes follow int1 at mid-supply
+* in hold. Without that they hang on 600 kohm, the outputs falling at bias-up pull them low
+* through C2, and the input pair starves with both outputs near ground.
+xmhold_out outp hold outn vss sg13_lv_nmos w=4u l=0.13u      $ 0.7 us with C2 at ss_cold
+xmhold_zero zero1 hold zero2 vss sg13_lv_nmos w=4u l=0.13u
+xmhold_inp inp hold gn vss sg13_lv_nmos w=4u l=0.13u
+xmhold_inn inn hold gp vss sg13_lv_nmos w=4u l=0.13u
 
 * clamps across the whole feedback branch, gated by the opposite output
 xmclampn1 gn outn outp vss sg13_lv_nmos w=0.5u l=0.13u
@@ -89,7 +98,7 @@ xcsense2 outn sense cap_cmim w=11.5u l=11.5u
 
 * The OTA and its network are kept as separate subcircuits so that the loop
 * benches can open the loop at the OTA outputs.
-.subckt int2 inp inn outp outn ib vdd vss
-xnet inp inn outp outn gp gn sense vdd vss int2_net
+.subckt int2 inp inn outp outn ib hold vdd vss
+xnet inp inn outp outn gp gn sense hold vdd vss int2_net
 xota gp gn outp outn sense ib vdd vss int2_ota
 .ends int2

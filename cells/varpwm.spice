@@ -1,10 +1,11 @@
 .subckt varpwm inp inn ibias clkc en outp outn vdd vss pvdd pvss
-xbias ibias en ib1 ib2 ib3 ib4 vdd vss bias
-xint1 inp inn outp outn int1p int1n ib1 vdd vss int1
-xint2 int1p int1n lfp lfn ib2 vdd vss int2
-xcarrier clkc tri tref ib3 en vdd vss carrier
+xseq en clkc run hold bias_en vdd vss sequencer
+xbias ibias bias_en ib1 ib2 ib3 ib4 vdd vss bias
+xint1 inp inn outp outn int1p int1n ib1 hold vdd vss int1
+xint2 int1p int1n lfp lfn ib2 hold vdd vss int2
+xcarrier clkc tri tref ib3 bias_en vdd vss carrier
 xcore lfp lfn inp inn tri tref cmp ib4 vdd vss pwm_core
-xbridge cmp en outp outn vdd vss pvdd pvss bridge
+xbridge cmp run outp outn vdd vss pvdd pvss bridge
 
 * WIRE LOADS
 * Estimated at 0.1 fF/um over about 200 um of route between blocks
@@ -24,4 +25,8 @@ xw12 outp vss cparasitic c=60f
 xw13 outn vss cparasitic c=60f
 xw14 inp vss cparasitic c=40f
 xw15 inn vss cparasitic c=40f
+* Sequencer outputs. hold runs to both integrators.
+xw16 run vss cparasitic c=20f
+xw17 hold vss cparasitic c=30f
+xw18 bias_en vss cparasitic c=20f
 .ends varpwm

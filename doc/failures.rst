@@ -57,6 +57,37 @@ Carrier and PWM core
 - **Bench traps.** ``.options interp`` corrupted the PWL ramps and gave -96 ns delays, and ``ln``
   can't be a parameter name in ngspice because it is the logarithm.
 
+Start-up sequencer and integrator reset
+---------------------------------------
+
+- **int1 held near ground in hold** (whole circuit, idle, tt). With a switch across each C1 the
+  OTA output was tied to its own summing node, which the low legs pull to a third of the supply
+  through Rf. The input pair then starved and the outputs sat at 35 mV for the whole hold, and
+  the release gave a -252 mV period. int1 now shorts its two outputs together and its two
+  summing nodes together, so only the differential charge of C1 is cleared and the output common
+  mode stays at 0.605 V in hold.
+- **int2 latched near ground when the bias came up** (whole circuit and a block transient with
+  the bias ramped on, tt and ss_cold, 0.09 V to 0.11 V on both outputs). The summing nodes of
+  int2 hang on 600 kohm, so the outputs falling at bias-up pulled them low through C2, and the
+  pair starved with the outputs near ground. This is a stable state with the capacitors shorted.
+  The hold now also shorts R2, so the summing nodes follow int1 at mid-supply, and int2 comes up
+  at 0.62 V (tt), 0.58 V (ss_cold) and 0.68 V (ff_cold).
+- **Run flip-flop without power-up skew** (``sequencer``, ss_cold). A supply ramp left the master
+  at 0.39 V with VDD at 0.75 V and the run stopped with 'timestep too small'. A 2u/1u PMOS gate
+  capacitor on the master's inverse output settles it low on a ramp (1u/0.5u was too small).
+- **Run high as a second operating point** with a steady supply. A static run flip-flop with no
+  reset has both states at DC. ``.nodeset`` alone did not hold it, and ``.ic`` on run alone let it
+  return high at ff_cold and ss_hot with 0.7 mA of contention. ``.ic`` on run and its master
+  starts it cleared, and any other state is cleared by the first carrier edge.
+- **signoff copied ``.ic`` into every subcircuit of the file**, so a sequencer split into stage
+  subcircuits failed with 'IC on non-existent node'. The counter is written flat in one
+  subcircuit.
+- **Floating stack nodes beyond the rails.** In the release gate with EN nearest ground, the
+  stack nodes rose 460 mV above VDD. Putting the inputs that change least nearest VDD limits it to
+  255 mV, and putting ``hold`` on top of the bias_en NAND keeps its inner node within 40 mV.
+- **3.7 mV left on C2 after eight periods** at ss_cold with 2 um switches. 4 um switches leave
+  3 uV.
+
 Whole circuit
 -------------
 

@@ -1,10 +1,13 @@
 """Synthetic ngspice records with known answers, written in the wrdata layout that the benches use."""
 
 import numpy as np
+from scipy.optimize import brentq
 
 VDD = 1.2
 CARRIER_HZ = 1e6
 CLKT_HZ = 32.768e6
+CLKC_FIRST = 0.5e-6                # first rising CLKC edge, as in board.inc
+ALIGNED = CLKC_FIRST + 1e-9        # leg phase that puts each PWM period on one CLKC period
 
 
 def write(path, t, columns):
@@ -76,3 +79,30 @@ def clock_pwl(start, stop, hz, first_edge):
 
 def constant(start, stop, value):
     return np.array([start, stop]), np.array([value, value])
+
+
+def gates(start, stop):
+    return [constant(start, stop, 0.3)] * 8
+
+
+def aligned_legs(stop, output):
+    """Leg pair from zero to stop whose mean over the CLKC period from n + 0.5 us to n + 1.5 us is output(n)."""
+    return pwm_legs(0.0, stop, lambda start: output(int(round(start * CARRIER_HZ))), phase=ALIGNED)
+
+
+def natural_legs(stop, reference):
+    """AD leg pair that compares reference(t) with a +-VDD triangle whose valleys lie on the CLKC rising edges."""
+    def triangle(t):
+        return VDD * (4 * abs(((t - CLKC_FIRST) * CARRIER_HZ + 0.5) % 1.0 - 0.5) - 1)
+
+    # Half periods from a peak to a valley (OUTP rises) and from a valley to a peak (OUTP falls)
+    half = 0.5 / CARRIER_HZ
+    times, levels = [], []
+    for k in range(int(round(stop / half))):
+        start = CLKC_FIRST - half + k * half
+        if start >= 0 and start + half <= stop * (1 + 1e-12):
+            times.append(brentq(lambda t: reference(t) - triangle(t), start, start + half, xtol=1e-15))
+            levels.append(VDD if k % 2 == 0 else 0.0)
+    outp = edge_pwl(times, levels, 0.0, stop, VDD if reference(0.0) > triangle(0.0) else 0.0)
+    outn = edge_pwl(times, [VDD - level for level in levels], 0.0, stop, VDD - outp[1][0])
+    return outp, outn

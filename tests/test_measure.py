@@ -4,7 +4,7 @@ import pytest
 from varpwm import measure
 from varpwm.measure import MeasureError
 
-from records import VDD, frame_bits, square
+from records import CARRIER_HZ, CLKC_FIRST, VDD, aligned_legs, clock_pwl, edge_pwl, frame_bits, sample_pwl, square
 
 
 # CROSSINGS AND MEANS
@@ -39,6 +39,87 @@ def test_settled_accepts_agreement_and_rejects_drift():
             measure.settled(first, second, 0.1, "x")
     with pytest.raises(MeasureError):
         measure.settled(float("nan"), 1.0, 0.1, "x")
+
+
+# POP
+
+def pop_of(values, first=3, stop=30e-6, clock=None):
+    """Pop of a leg pair that carries values[n] in the carrier period starting at first + n + 0.5 us."""
+    outp, outn = aligned_legs(stop, lambda n: values[n - first] if 0 <= n - first < len(values) else 0.0)
+    t, (p, n, c) = sample_pwl([outp, outn, clock or clock_pwl(0.0, stop, CARRIER_HZ, CLKC_FIRST)])
+    return measure.pop(t, p - n, measure.crossings(t, c, VDD / 2, +1))
+
+
+def test_pop_returns_a_known_ten_period_mean():
+    assert pop_of([0.004 * k for k in range(1, 11)]) == pytest.approx(0.022, abs=1e-6)
+
+
+def test_pop_of_one_large_period_is_a_tenth_of_it():
+    assert pop_of([0.1] + [0.0] * 10) == pytest.approx(0.01, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(0.03, -0.05), (-0.05, 0.03)])
+def test_pop_takes_the_worst_run_in_both_orders(first, second):
+    assert pop_of([first] * 5 + [0.0] * 5 + [second] * 5) == pytest.approx(0.025, abs=1e-6)
+
+
+def test_pop_with_a_missing_carrier_edge_fails():
+    edges = [0.5e-6 + k * 1e-6 for k in range(30) if k != 12]
+    clock = edge_pwl(np.repeat(edges, 2) + np.tile([0.0, 0.5e-6], len(edges)), [VDD, 0.0] * len(edges), 0.0, 30e-6, 0.0)
+    with pytest.raises(MeasureError, match="missing"):
+        pop_of([0.1], clock=clock)
+
+
+def test_pop_over_fewer_than_ten_periods_fails():
+    t = np.linspace(0, 10e-6, 101)
+    with pytest.raises(MeasureError):
+        measure.pop(t, np.zeros_like(t), np.arange(0.5e-6, 9.6e-6, 1e-6))
+
+
+# TONE FIT
+
+def test_fit_tone_returns_amplitude_phase_and_offset():
+    t = np.linspace(0, 130e-6, 130001)
+    omega = 2 * np.pi * 10e3
+    edges = np.arange(21e-6, 71.01e-6, 1e-6)
+    fit = measure.fit_tone(t, 0.7 * np.sin(omega * t + 0.4) - 0.05, 10e3, edges)
+    assert (fit.amplitude, fit.phase, fit.offset) == pytest.approx((0.7, 0.4, -0.05), abs=1e-6)
+    inverted = measure.fit_tone(t, -0.7 * np.sin(omega * t + 0.4), 10e3, edges)
+    assert inverted.amplitude == pytest.approx(0.7, abs=1e-6)
+    assert np.cos(inverted.phase - 0.4) == pytest.approx(-1, abs=1e-9)
+
+
+def test_fit_tone_on_a_pwm_wave():
+    t = np.arange(0, 72e-6, 1e-9)
+    omega = 2 * np.pi * 10e3
+    triangle = 2 * np.abs(((t * 1e6) % 1.0) - 0.5) - 0.5             # +-0.5 at 1 MHz
+    pwm = np.where(0.3 * np.cos(omega * t - 1.0) > triangle, VDD, -VDD)
+    fit = measure.fit_tone(t, pwm, 10e3, np.arange(21e-6, 71.01e-6, 1e-6))
+    assert fit.amplitude == pytest.approx(0.6 * VDD, rel=2e-3)
+    assert fit.phase == pytest.approx(np.pi / 2 - 1.0, abs=2e-3)
+
+
+def test_half_period_fits_see_through_steady_harmonics():
+    t = np.linspace(0, 130e-6, 130001)
+    omega = 2 * np.pi * 10e3
+    v = 0.7 * np.sin(omega * t + 0.4) + 0.007 * np.sin(2 * omega * t + 1.0) + 0.007 * np.sin(3 * omega * t)
+    halves = [np.arange(start, start + 50.01e-6, 1e-6) for start in (21e-6, 71e-6)]
+    plain = [measure.fit_tone(t, v, 10e3, edges).amplitude for edges in halves]
+    assert abs(plain[0] - plain[1]) > 1e-3 * 0.7                       # the 2nd harmonic leaks
+    fitted = [measure.fit_tone(t, v, 10e3, edges, harmonics=5).amplitude for edges in halves]
+    assert fitted == pytest.approx([0.7, 0.7], rel=1e-6)
+
+
+def test_fit_tone_on_a_short_or_garbled_record_fails():
+    t = np.linspace(0, 60e-6, 60001)
+    v = np.sin(2 * np.pi * 10e3 * t)
+    with pytest.raises(MeasureError):
+        measure.fit_tone(t, v, 10e3, np.arange(21e-6, 30.01e-6, 1e-6))
+    with pytest.raises(MeasureError):
+        measure.fit_tone(t, v, 10e3, np.arange(21e-6, 71.01e-6, 1e-6))
+    v[30000] = np.nan
+    with pytest.raises(MeasureError):
+        measure.fit_tone(t, v, 10e3, np.arange(5e-6, 55.01e-6, 1e-6))
 
 
 # EDGE DELAYS
@@ -94,6 +175,12 @@ def test_tone_spectrum_ignores_the_carrier():
     result = measure.tone_spectrum(t, pwm, 5e3, 60e-6, 1)
     assert result.fundamental == pytest.approx(VDD, rel=0.01)
     assert result.thd_db < -60
+
+
+def test_tone_window_may_end_with_the_record():
+    t = np.linspace(0, 121e-6, 121001)
+    result = measure.tone_spectrum(t, 0.8 * np.sin(2 * np.pi * 10e3 * t), 10e3, 21e-6, 1)
+    assert result.fundamental == pytest.approx(0.8, rel=1e-3)
 
 
 def test_tone_window_outside_record_fails():

@@ -4,11 +4,155 @@ import pytest
 from varpwm import measure, post
 from varpwm.measure import MeasureError
 
-from records import (CARRIER_HZ, CLKT_HZ, VDD, clock_pwl, constant, edge_pwl, frame_bits, pwm_legs, sample_pwl,
-                     write)
+from records import (CARRIER_HZ, CLKC_FIRST, CLKT_HZ, VDD, aligned_legs, clock_pwl, constant, edge_pwl, frame_bits,
+                     gates, natural_legs, pwm_legs, sample_pwl, write)
 
-# The benches' timing: CLKC rises at 0.5 us + k us, CLKT starts at 60 us and TEST rises at 61.2 us.
-START, END = 55e-6, 127e-6
+# CLKC rises at 0.5 us + k us and EN at 1 us, so the self-check windows run from 21 us to 31 us.
+
+
+# IDLE
+
+def idle_record(path, output, ivdd=-0.45e-3, ipvdd=-0.15e-3, clock=None):
+    stop = 31e-6
+    outp, outn = aligned_legs(stop, output)
+    signals = [outp, outn, clock or clock_pwl(0.0, stop, CARRIER_HZ, CLKC_FIRST),
+               constant(0.0, stop, ivdd), constant(0.0, stop, ipvdd)]
+    write(path / "idle.txt", *sample_pwl(signals))
+
+
+def test_idle_figures(tmp_path):
+    idle_record(tmp_path, lambda n: -0.003 if n >= 9 else 0.0)
+    figures = post.idle(tmp_path, VDD)
+    assert figures["supply_ma"] == pytest.approx(0.6, abs=1e-6)
+    assert figures["offset_mv"] == pytest.approx(3.0, abs=1e-4)
+    assert figures["pop_mv"] == pytest.approx(3.0, abs=1e-4)
+
+
+def test_idle_offset_that_still_moves_fails(tmp_path):
+    idle_record(tmp_path, lambda n: 0.003 if n < 26 else 0.004)
+    with pytest.raises(MeasureError, match="offset not settled"):
+        post.idle(tmp_path, VDD)
+
+
+def test_idle_pop_is_a_known_ten_period_mean(tmp_path):
+    idle_record(tmp_path, lambda n: 0.004 * (n - 8) if 9 <= n <= 18 else 0.0)
+    assert post.idle(tmp_path, VDD)["pop_mv"] == pytest.approx(22.0, abs=1e-3)
+
+
+def test_idle_pop_of_one_large_period_is_a_tenth_of_it(tmp_path):
+    idle_record(tmp_path, lambda n: 0.1 if n == 9 else 0.0)
+    assert post.idle(tmp_path, VDD)["pop_mv"] == pytest.approx(10.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(0.03, -0.05), (-0.05, 0.03)])
+def test_idle_pop_takes_the_worst_run_in_both_orders(tmp_path, first, second):
+    idle_record(tmp_path, lambda n: first if 2 <= n <= 6 else second if 12 <= n <= 16 else 0.0)
+    assert post.idle(tmp_path, VDD)["pop_mv"] == pytest.approx(25.0, abs=1e-3)
+
+
+def test_idle_pop_covers_en_rise_to_the_end_of_settling_only(tmp_path):
+    # The periods from 0.5 us and from 20.5 us each straddle one end of the interval.
+    idle_record(tmp_path, lambda n: 0.1 if n in (0, 20) else 0.0)
+    assert post.idle(tmp_path, VDD)["pop_mv"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_idle_pop_with_a_missing_carrier_edge_fails(tmp_path):
+    edges = [0.5e-6 + k * 1e-6 for k in range(31) if k != 6]
+    clock = edge_pwl(np.repeat(edges, 2) + np.tile([0.0, 0.5e-6], len(edges)), [VDD, 0.0] * len(edges), 0.0, 31e-6, 0.0)
+    idle_record(tmp_path, lambda n: 0.0, clock=clock)
+    with pytest.raises(MeasureError, match="missing"):
+        post.idle(tmp_path, VDD)
+
+
+def test_idle_without_record_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        post.idle(tmp_path, VDD)
+
+
+# EFFICIENCY
+
+def efficiency_record(path, output, supply_w):
+    stop = 31e-6
+    outp, outn = aligned_legs(stop, lambda n: output)
+    ivdd = -1e-3
+    ipvdd = -(supply_w - VDD * 1e-3) / VDD
+    signals = [outp, outn, clock_pwl(0.0, stop, CARRIER_HZ, CLKC_FIRST), constant(0.0, stop, ivdd),
+               constant(0.0, stop, ipvdd), constant(0.0, stop, 0.025), constant(0.0, stop, VDD + 0.02),
+               constant(0.0, stop, 0.0), *gates(0.0, stop)]
+    write(path / "efficiency.txt", *sample_pwl(signals))
+
+
+def test_efficiency_figures(tmp_path):
+    efficiency_record(tmp_path, 0.4, 12.5e-3)
+    figures = post.efficiency(tmp_path, VDD)
+    assert figures["load_mw"] == pytest.approx(10.0, abs=1e-3)
+    assert figures["eta_pct"] == pytest.approx(80.0, abs=0.01)
+    assert figures["supply_bounce_v"] == pytest.approx(0.02, abs=1e-6)
+    assert figures["device_stress_v"] == pytest.approx(VDD + 0.02, abs=1e-6)
+
+
+def test_efficiency_off_its_load_power_fails(tmp_path):
+    efficiency_record(tmp_path, 0.3, 12.5e-3)
+    with pytest.raises(MeasureError, match="mW"):
+        post.efficiency(tmp_path, VDD)
+
+
+# EDGE DELAY
+
+def delay_record(path, rise, fall, rise_drift=0.0):
+    """The three DC steps with the given comparator delays (s); rise_drift is added to rise delays after 56 us."""
+    start, end = 10e-6, 61e-6
+    offsets = {"zero": 0.0, "high": 0.08, "low": -0.08}
+    steps = list(post.DC_CASES)
+
+    def case_at(time):
+        return steps[min(int((time - 1e-6) // 20e-6), 2)]
+
+    peaks = np.arange(start - 0.5e-6, end + 1e-6, 0.5e-6)
+    knots = np.unique(np.concatenate([peaks, [21e-6, 21.01e-6, 41e-6, 41.01e-6]]))
+    triangle = VDD / 2 + np.interp(knots, peaks, np.where(np.round((peaks - 0.5e-6) * 2e6) % 2 == 0, -0.125, 0.125))
+    offset = np.interp(knots, [21e-6, 21.01e-6, 41e-6, 41.01e-6],
+                       [offsets["zero"], offsets["high"], offsets["high"], offsets["low"]])
+    difference = 0.45 * (triangle - VDD / 2) + 0.45 * offset
+    ups, downs = measure.crossings(knots, difference, 0.0, +1), measure.crossings(knots, difference, 0.0, -1)
+    edges = sorted([(time + rise[case_at(time)] + (rise_drift if time > 56e-6 else 0.0), VDD) for time in ups]
+                   + [(time + fall[case_at(time)], 0.0) for time in downs])
+    cmp = edge_pwl(*zip(*edges), start, end, VDD if difference[0] > 0 else 0.0)
+    signals = [(knots, VDD * 0.58 + difference / 2), (knots, VDD * 0.58 - difference / 2), cmp, (knots, triangle),
+               constant(start, end, VDD / 2), clock_pwl(start, end, CARRIER_HZ, 10.5e-6),
+               constant(start, end, 0.0), constant(start, end, 0.0), constant(start, end, VDD + 0.02),
+               constant(start, end, 0.0), *gates(start, end)]
+    write(path / "delay.txt", *sample_pwl(signals))
+
+
+WIDE = {"zero": 3e-9, "high": 4e-9, "low": 2.5e-9}
+NARROW = {"zero": 3e-9, "high": 3.2e-9, "low": 3e-9}
+
+
+@pytest.mark.parametrize("worse", ["rise", "fall"])
+def test_delay_spread_takes_the_worse_edge(tmp_path, worse):
+    delay_record(tmp_path, WIDE if worse == "rise" else NARROW, NARROW if worse == "rise" else WIDE)
+    figures = post.delay(tmp_path, VDD)
+    assert figures["spread_ns"] == pytest.approx(1.5, abs=0.01)
+    assert figures[f"{worse}_spread_ns"] == pytest.approx(1.5, abs=0.01)
+    # The comparator output crosses mid-supply halfway through its 0.1 ns edge.
+    assert figures["rise_high_ns"] == pytest.approx((4.0 if worse == "rise" else 3.2) + 0.05, abs=0.01)
+    assert figures["fall_low_ns"] == pytest.approx((3.0 if worse == "rise" else 2.5) + 0.05, abs=0.01)
+    assert figures["ripple_ratio_zero"] < 0.02
+    assert figures["supply_bounce_v"] == pytest.approx(0.02, abs=1e-6)
+    assert figures["device_stress_v"] == pytest.approx(VDD + 0.02, abs=1e-6)
+
+
+def test_delay_that_still_moves_fails(tmp_path):
+    delay_record(tmp_path, WIDE, NARROW, rise_drift=0.5e-9)
+    with pytest.raises(MeasureError, match="rise delay at low input"):
+        post.delay(tmp_path, VDD)
+
+
+# TEST COUNT
+
+# CLKT starts at 21 us and TEST rises at 22.2 us, so the window runs from 22.5 us to 86.5 us.
+START, END = 16e-6, 88e-6
 
 
 def count_record(path, duty, drop, counts=None):
@@ -16,12 +160,12 @@ def count_record(path, duty, drop, counts=None):
     outp, outn = pwm_legs(START, END, lambda t: mean, drop, VDD - drop)
     full = 64e-6 * CLKT_HZ
     counts = counts or (round(duty * full), round((1 - duty) * full))
-    first_bit = 125.5e-6 + 4 / CLKT_HZ
+    first_bit = 86.5e-6 + 4 / CLKT_HZ
     bit_times = first_bit + np.arange(27) / CLKT_HZ
     word = edge_pwl([*bit_times, bit_times[-1] + 1 / CLKT_HZ], [bit * VDD for bit in frame_bits(*counts)] + [0.0],
                     START, END, 0.0)
-    signals = [outp, outn, clock_pwl(START, END, CARRIER_HZ, 55.5e-6), clock_pwl(START, END, CLKT_HZ, 60e-6),
-               edge_pwl([61.2e-6], [VDD], START, END, 0.0), word,
+    signals = [outp, outn, clock_pwl(START, END, CARRIER_HZ, 16.5e-6), clock_pwl(START, END, CLKT_HZ, 21e-6),
+               edge_pwl([22.2e-6], [VDD], START, END, 0.0), word,
                constant(START, END, VDD / 2 + mean / 4), constant(START, END, VDD / 2 - mean / 4)]
     write(path / "count.txt", *sample_pwl(signals))
 
@@ -55,76 +199,116 @@ def test_count_without_record_fails(tmp_path):
         post.count(tmp_path, VDD)
 
 
-def delay_records(path, rise, fall):
-    """Three DC cases with the given comparator delays (s) for zero, high and low input."""
-    for (case, share), offset in zip(post.DC_CASES.items(), (0.0, 0.08, -0.08)):
-        start, end = 58e-6, 72e-6
-        peaks = np.arange(start - 0.5e-6, end + 1e-6, 0.5e-6)
-        tri = (peaks, VDD / 2 + np.where(np.round((peaks - 0.5e-6) * 2e6) % 2 == 0, -0.125, 0.125))
-        t_fine = np.arange(start, end, 0.5e-9)
-        difference = 0.45 * (np.interp(t_fine, *tri) - VDD / 2) + 0.45 * offset
-        ups, downs = measure.crossings(t_fine, difference, 0.0, +1), measure.crossings(t_fine, difference, 0.0, -1)
-        edges = sorted([(time + rise[case], VDD) for time in ups] + [(time + fall[case], 0.0) for time in downs])
-        cmp = edge_pwl(*zip(*edges), start, end, VDD if difference[0] > 0 else 0.0)
-        cp = (t_fine, VDD * 0.58 + difference / 2)
-        cn = (t_fine, VDD * 0.58 - difference / 2)
-        signals = [cp, cn, cmp, tri, constant(start, end, VDD / 2), clock_pwl(start, end, CARRIER_HZ, 58.5e-6),
-                   constant(start, end, 0.0), constant(start, end, 0.0), constant(start, end, VDD + 0.02),
-                   constant(start, end, 0.0)] + [constant(start, end, 0.3)] * 6
-        write(path / f"delay_{share}.txt", *sample_pwl(signals))
+# TONE
+
+def tone_record(path, amplitude, stop=121e-6, third=0.0):
+    omega = 2 * np.pi * 10e3
+    outp, outn = natural_legs(stop, lambda t: amplitude(t) * np.sin(omega * t) + third * np.sin(3 * omega * t))
+    signals = [outp, outn, clock_pwl(0.0, stop, CARRIER_HZ, CLKC_FIRST),
+               constant(0.0, stop, VDD / 2), constant(0.0, stop, VDD / 2)]
+    write(path / "tone.txt", *sample_pwl(signals))
 
 
-@pytest.mark.parametrize("worse", ["rise", "fall"])
-def test_delay_spread_takes_the_worse_edge(tmp_path, worse):
-    wide = {"zero": 3e-9, "high": 4e-9, "low": 2.5e-9}
-    narrow = {"zero": 3e-9, "high": 3.2e-9, "low": 3e-9}
-    delay_records(tmp_path, wide if worse == "rise" else narrow, narrow if worse == "rise" else wide)
-    figures = post.delay(tmp_path, VDD)
-    assert figures["spread_ns"] == pytest.approx(1.5, abs=0.05)
-    assert figures[f"{worse}_spread_ns"] == pytest.approx(1.5, abs=0.05)
-    assert figures["rise_high_ns"] == pytest.approx(wide["high"] * 1e9 if worse == "rise" else 3.2, abs=0.05)
-    assert figures["ripple_ratio_zero"] < 0.02
-    assert figures["supply_bounce_v"] == pytest.approx(0.02, abs=1e-6)
-    assert figures["device_stress_v"] == pytest.approx(VDD + 0.02, abs=1e-6)
+def test_settled_tone_gives_its_thd(tmp_path):
+    tone_record(tmp_path, lambda t: 0.8, third=0.8e-3)
+    figures = post.tone(tmp_path, VDD)
+    assert figures["fundamental_v"] == pytest.approx(0.8, rel=1e-3)
+    assert figures["thd_db"] == pytest.approx(-60.0, abs=0.1)
 
+
+def test_tone_that_still_grows_fails(tmp_path):
+    tone_record(tmp_path, lambda t: 0.8 * (1 + 0.01 * (t - 21e-6) / 100e-6))
+    with pytest.raises(MeasureError, match="fundamental not settled"):
+        post.tone(tmp_path, VDD)
+
+
+def test_short_tone_record_fails(tmp_path):
+    tone_record(tmp_path, lambda t: 0.8, stop=100e-6)
+    with pytest.raises(MeasureError):
+        post.tone(tmp_path, VDD)
+
+
+def test_garbled_tone_record_fails(tmp_path):
+    tone_record(tmp_path, lambda t: 0.8)
+    lines = (tmp_path / "tone.txt").read_text().splitlines()
+    lines[len(lines) // 2] = lines[len(lines) // 2].rsplit(" ", 1)[0] + " nan"
+    (tmp_path / "tone.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        post.tone(tmp_path, VDD)
+
+
+# START-UP, RECOVERY AND POP
 
 def startup_record(path, output):
-    start, end = 0.0, 122e-6
+    times = post.STARTUP
+    stop = times["end"]
     base, overload = 0.135, 0.675
-    outp, outn = pwm_legs(start, end, output)
-    source = (np.array([0, 5e-6, 70e-6, 70.01e-6, 90e-6, 90.01e-6, end]),
-              np.array([0, base, base, overload, overload, base, base]))
-    signals = [outp, outn, clock_pwl(start, end, CARRIER_HZ, 0.5e-6),
-               (source[0], VDD / 2 + source[1] / 2), (source[0], VDD / 2 - source[1] / 2)]
+    outp, outn = aligned_legs(stop, output)
+    steps = [times["overload"], times["overload_end"], times["zero_input"]]
+    source = (np.array([0, 5e-6, *np.repeat(steps, 2) + np.tile([0, 0.01e-6], 3), stop]),
+              np.array([0, base, base, overload, overload, base, base, 0.0, 0.0]))
+    spikes = [10e-6, 40e-6, 80e-6]
+    pvdd = (np.array([0.0, *np.repeat(spikes, 3) + np.tile([-1e-9, 0.0, 1e-9], 3), stop]),
+                    VDD + np.array([0.03, *[0.03, 0.2, 0.03, 0.03, 0.07, 0.03, 0.03, 0.2, 0.03], 0.03]))
+    signals = [outp, outn, clock_pwl(0.0, stop, CARRIER_HZ, CLKC_FIRST),
+               (source[0], VDD / 2 + source[1] / 2), (source[0], VDD / 2 - source[1] / 2),
+               pvdd, constant(0.0, stop, 0.0), *gates(0.0, stop)]
     write(path / "startup.txt", *sample_pwl(signals))
 
 
-def healthy(t):
+def healthy(n):
+    """Output in the carrier period from n + 0.5 us: released after eight periods, overload, EN low pulse."""
     target = 0.27
-    if t < 10e-6:
+    if n < 13:
         return 0.0
-    if t < 70e-6:
-        return target * (1 - np.exp(-(t - 10e-6) / 4e-6))
-    if t < 90e-6:
+    if n < 30:
+        return target - 0.2 * np.exp(-(n - 13))
+    if n < 50:
         return 1.0
-    return target + (1.0 - target) * np.exp(-(t - 90e-6) / 3e-6)
+    if n < 75:
+        return target + (1.0 - target) * np.exp(-(n - 50))
+    return 0.0
 
 
 def test_startup_times(tmp_path):
     startup_record(tmp_path, healthy)
     figures = post.startup(tmp_path, VDD)
-    # 1 % of full scale is 9 mV: 4 us * ln(270 / 9) and 3 us * ln(730 / 9), to the next carrier edge
-    assert figures["settle_us"] == pytest.approx(4 * np.log(30), abs=1.6)
-    assert figures["recovery_us"] == pytest.approx(3 * np.log(730 / 9), abs=1.6)
+    # 1 % of full scale is 9 mV. The last periods outside it start at 16.5 us and 54.5 us.
+    assert figures["settle_us"] == pytest.approx(17.5 - 5, abs=1e-3)
+    assert figures["recovery_us"] == pytest.approx(55.5 - 50, abs=1e-3)
+    assert figures["pop_fall_mv"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["pop_rise_mv"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_startup_stress_over_the_overload_only(tmp_path):
+    # PVDD spikes 0.07 V at 40 us inside the overload and 0.2 V at 10 us and 80 us outside it.
+    startup_record(tmp_path, healthy)
+    figures = post.startup(tmp_path, VDD)
+    assert figures["supply_bounce_v"] == pytest.approx(0.07, abs=1e-6)
+    assert figures["device_stress_v"] == pytest.approx(VDD + 0.07, abs=1e-6)
+
+
+def test_startup_pops_at_en_falling_and_rising_again(tmp_path):
+    # A partial period after EN falls (83.5 us) and a first period after the second release (94.5 us).
+    pulses = {83: 0.3, 94: -0.2}
+    startup_record(tmp_path, lambda n: pulses.get(n, healthy(n)))
+    figures = post.startup(tmp_path, VDD)
+    assert figures["pop_fall_mv"] == pytest.approx(30.0, abs=1e-3)
+    assert figures["pop_rise_mv"] == pytest.approx(20.0, abs=1e-3)
 
 
 def test_output_latched_after_overload_fails(tmp_path):
-    startup_record(tmp_path, lambda t: healthy(t) if t < 70e-6 else 1.0)
+    startup_record(tmp_path, lambda n: healthy(n) if n < 30 else 1.0)
     with pytest.raises(MeasureError, match="twice the input"):
         post.startup(tmp_path, VDD)
 
 
 def test_bridge_that_never_starts_fails(tmp_path):
-    startup_record(tmp_path, lambda t: -2 * VDD)
+    startup_record(tmp_path, lambda n: -2 * VDD)
+    with pytest.raises(MeasureError):
+        post.startup(tmp_path, VDD)
+
+
+def test_startup_without_record_fails(tmp_path):
     with pytest.raises(MeasureError):
         post.startup(tmp_path, VDD)

@@ -64,6 +64,20 @@ def window_mean(t, v, start, stop):
     return float(interval_means(t, v, [start, stop])[0])
 
 
+def pop(t, v, edges, periods=10):
+    """Largest absolute mean of v over any run of successive periods between edges, sliding one period at a time."""
+    edges = np.asarray(edges, float)
+    if len(edges) < periods + 1:
+        raise MeasureError(f"{len(edges) - 1} carrier periods in the interval, fewer than {periods}")
+    spacing = np.diff(edges)
+    if np.any(spacing > 1.5 * np.median(spacing)):
+        raise MeasureError(f"a carrier edge is missing near {edges[np.argmax(spacing)] * 1e6:.2f} us")
+    means = interval_means(t, v, edges)
+    sums = np.concatenate([[0.0], np.cumsum(means * spacing)])
+    runs = (sums[periods:] - sums[:-periods]) / (edges[periods:] - edges[:-periods])
+    return float(np.max(np.abs(runs)))
+
+
 def high_fraction(t, v, level, start, stop):
     """Share of [start, stop] during which v is above level, from interpolated crossings."""
     t, v = _check(t, v)
@@ -135,7 +149,7 @@ def tone_spectrum(t, v, frequency, start, periods, harmonics=9, band=20e3, point
     if start < t[0] or stop > t[-1] * (1 + 1e-9):
         raise MeasureError("the tone window lies outside the record")
     count = periods * points_per_period
-    edges = start + np.arange(count + 1) / (count) * (stop - start)
+    edges = np.minimum(start + np.arange(count + 1) / count * (stop - start), t[-1])
     samples = interval_means(t, v, edges)  # box averages, so the PWM edges are not aliased
     spectrum = np.abs(np.fft.rfft(samples)) / count * 2
     bins = np.arange(len(spectrum)) / (stop - start)
@@ -149,6 +163,41 @@ def tone_spectrum(t, v, frequency, start, periods, harmonics=9, band=20e3, point
     residue = np.sqrt(np.sum(spectrum[in_band] ** 2))
     return Spectrum(float(fundamental), 20 * np.log10(max(distortion, 1e-30) / fundamental),
                     20 * np.log10(max(residue, 1e-30) / fundamental))
+
+
+@dataclasses.dataclass
+class ToneFit:
+    amplitude: float               # peak, V
+    phase: float                   # rad, of sin(2 pi f t + phase) with t from the record's zero
+    offset: float                  # V
+
+
+def fit_tone(t, v, frequency, edges, harmonics=1):
+    """Least-squares offset and sine at a known frequency, fitted to the means of v between successive edges.
+
+    Harmonics 2 to harmonics are fitted alongside, so that a steady distortion does not leak into a
+    fundamental fitted over part of a tone period.
+    """
+    edges = np.asarray(edges, float)
+    if len(edges) < 2 * harmonics + 3 or edges[-1] - edges[0] < 0.25 / frequency:
+        raise MeasureError("a tone fit needs more intervals than terms, over a quarter of the tone period or more")
+    samples = interval_means(t, v, edges)
+    if not np.all(np.isfinite(samples)):
+        raise MeasureError("the record holds a value that is not a number")
+
+    # Fit the interval means of each sine and cosine, not their values at one instant, so the
+    # samples and the basis see the same averaging.
+    start, stop = edges[:-1], edges[1:]
+    columns = []
+    for order in range(1, harmonics + 1):
+        omega = 2 * np.pi * frequency * order
+        width = omega * (stop - start)
+        columns += [(np.cos(omega * start) - np.cos(omega * stop)) / width,
+                    (np.sin(omega * stop) - np.sin(omega * start)) / width]
+    basis = np.column_stack([*columns, np.ones_like(start)])
+    solution, *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    a, b, offset = solution[0], solution[1], solution[-1]
+    return ToneFit(float(np.hypot(a, b)), float(np.arctan2(b, a)), float(offset))
 
 
 # TEST WORD

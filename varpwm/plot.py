@@ -10,6 +10,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from . import measure  # noqa: E402
+from .post import MEASURE, TONE_HZ  # noqa: E402
 
 NAMES = ["outp", "outn", "clkc", "inp", "inn"]
 
@@ -19,7 +20,7 @@ def main():
     parser.add_argument("record", help="tone.txt of a tone run")
     parser.add_argument("png")
     parser.add_argument("--vdd", type=float, default=1.2)
-    parser.add_argument("--title", default="varpwm, 5 kHz at -1 dBFS, schematic, tt")
+    parser.add_argument("--title", default="varpwm, 10 kHz at -1 dBFS, schematic, tt")
     args = parser.parse_args()
 
     record = measure.read_wrdata(Path(args.record), NAMES)
@@ -27,12 +28,13 @@ def main():
     output = outp - record["outn"][1]
     source = record["inp"][1] - record["inn"][1]
     edges = measure.crossings(*record["clkc"], args.vdd / 2, +1)
-    edges = edges[edges >= 60e-6]
+    edges = edges[edges >= MEASURE]
     means = measure.interval_means(t, output, edges)
-    result = measure.tone_spectrum(t, output, 5e3, 60e-6, 1)
+    result = measure.tone_spectrum(t, output, TONE_HZ, MEASURE, 1)
+    period = 1 / TONE_HZ
 
     figure, (wave, spectrum) = plt.subplots(2, 1, figsize=(7, 6), dpi=90)
-    shown = (t >= 60e-6) & (t <= 260e-6)
+    shown = (t >= MEASURE) & (t <= MEASURE + period)
     wave.plot(t[shown] * 1e6, output[shown], color="0.8", linewidth=0.3, label="V(OUTP) - V(OUTN)")
     wave.plot((edges[:-1] + edges[1:]) / 2 * 1e6, means, color="C0", label="mean over each carrier period")
     wave.plot(t[shown] * 1e6, 2 * source[shown], color="C1", linestyle="--", label="2 x input")
@@ -41,10 +43,10 @@ def main():
     wave.legend(loc="upper right", fontsize=8)
     wave.set_title(f"{args.title}: THD {result.thd_db:.1f} dB")
 
-    count = 200 * 2048
-    samples = measure.interval_means(t, output, 60e-6 + np.arange(count + 1) * 200e-6 / count)
+    count = 100 * 2048
+    samples = measure.interval_means(t, output, np.minimum(MEASURE + np.arange(count + 1) * period / count, t[-1]))
     level = np.abs(np.fft.rfft(samples)) / count * 2
-    frequency = np.arange(len(level)) / 200e-6
+    frequency = np.arange(len(level)) / period
     keep = (frequency > 0) & (frequency <= 2e6)
     spectrum.semilogx(frequency[keep], 20 * np.log10(np.maximum(level[keep], 1e-9) / result.fundamental))
     spectrum.set_xlabel("frequency (Hz)")

@@ -9,12 +9,19 @@ import numpy as np
 from . import measure
 from .measure import FULL_SCALE_V, GAIN, MeasureError
 
-SETTLE = 60e-6                     # every whole-circuit bench settles this long before it measures
+ENABLE = 1e-6                      # EN rise in every bench but startup
+SETTLE = 20e-6                     # after EN, before any window
+MEASURE = ENABLE + SETTLE
 WINDOW = 5e-6                      # the two self-check windows
+POP_PERIODS = 10
 CARRIER_WEIGHT = 9 / 20            # pwm_sum units on the carrier, of 20 a side
 CLKT_HZ = 32.768e6
-GATES = [f"gate_{kind}{leg}" for leg in "pn" for kind in ("h", "l", "c")]
-DC_CASES = {"zero": "0", "high": "0.9", "low": "-0.9"}   # delay bench records, by share of full scale
+GATES = [f"gate_{kind}{leg}" for leg in "pn" for kind in ("h", "l", "ch", "cl")]
+DC_CASES = {"zero": 0.0, "high": 0.9, "low": -0.9}   # delay bench inputs in the order of its steps, share of full scale
+STEP = 20e-6                       # each delay bench input is held this long
+TONE_HZ = 10e3
+TONE_THD_DB = -50                  # tone_thd row
+TONE_HARMONICS = 5                 # fitted with the fundamental in each half of the tone period
 
 
 def period_edges(record, vdd, start, stop):
@@ -31,7 +38,7 @@ def difference(record, first, second):
     return t, a - b
 
 
-def windows_agree(record, vdd, quantity, tolerance, what, start=SETTLE):
+def windows_agree(record, vdd, quantity, tolerance, what, start=MEASURE):
     """The self-check: whole-period means of quantity over two successive 5 us windows agree."""
     first = period_edges(record, vdd, start, start + WINDOW)
     second = period_edges(record, vdd, start + WINDOW, start + 2 * WINDOW)
@@ -40,18 +47,23 @@ def windows_agree(record, vdd, quantity, tolerance, what, start=SETTLE):
     return values
 
 
+def pop_mv(record, vdd, start, stop):
+    t, output = difference(record, "outp", "outn")
+    return measure.pop(t, output, period_edges(record, vdd, start, stop), POP_PERIODS) * 1e3
+
+
 # IDLE
 
 def idle(folder, vdd):
     record = measure.read_wrdata(folder / "idle.txt", ["outp", "outn", "clkc", "ivdd", "ipvdd"])
     t, output = difference(record, "outp", "outn")
     supply = t, -(record["ivdd"][1] + record["ipvdd"][1])
-    end = SETTLE + 4 * WINDOW
     windows_agree(record, vdd, (t, output), 0.5e-3, "offset")
     windows_agree(record, vdd, supply, 0.12e-3, "supply current")
-    edges = period_edges(record, vdd, SETTLE, end)
+    edges = period_edges(record, vdd, MEASURE, MEASURE + 2 * WINDOW)
     return {"supply_ma": measure.window_mean(*supply, edges[0], edges[-1]) * 1e3,
-            "offset_mv": abs(measure.window_mean(t, output, edges[0], edges[-1])) * 1e3}
+            "offset_mv": abs(measure.window_mean(t, output, edges[0], edges[-1])) * 1e3,
+            "pop_mv": pop_mv(record, vdd, ENABLE, MEASURE)}
 
 
 # EFFICIENCY
@@ -62,11 +74,10 @@ def efficiency(folder, vdd):
     pvdd = float(os.environ.get("SIGNOFF_PVDD", vdd))
     load = t, output * record["iload"][1]
     supply = t, -(vdd * record["ivdd"][1] + pvdd * record["ipvdd"][1])
-    end = SETTLE + 4 * WINDOW
     load_w = windows_agree(record, vdd, load, 0.1e-3, "load power")
     supply_w = windows_agree(record, vdd, supply, 0.1e-3, "supply power")
     measure.settled(100 * load_w[0] / supply_w[0], 100 * load_w[1] / supply_w[1], 7.8, "efficiency")
-    edges = period_edges(record, vdd, SETTLE, end)
+    edges = period_edges(record, vdd, MEASURE, MEASURE + 2 * WINDOW)
     load_mw = measure.window_mean(*load, edges[0], edges[-1]) * 1e3
     if abs(load_mw - 10) > 0.3:
         raise MeasureError(f"the load takes {load_mw:.3f} mW, not 10 +- 0.3 mW")
@@ -94,23 +105,25 @@ def device_stress(record, start, stop):
 # EDGE DELAY
 
 def delay(folder, vdd):
+    """Each DC input is held for one step, and is measured over the last two windows of its step."""
     names = ["cp", "cn", "cmp", "tri", "tref", "clkc", "outp", "outn", "pvdd", "pvss", *GATES]
+    record = measure.read_wrdata(folder / "delay.txt", names)
+    t, comparator = difference(record, "cp", "cn")
+    t_out, out = record["cmp"]
     figures, rising, falling = {}, [], []
-    for case, share in DC_CASES.items():
-        record = measure.read_wrdata(folder / f"delay_{share}.txt", names)
-        t, comparator = difference(record, "cp", "cn")
-        t_out, out = record["cmp"]
-        end = SETTLE + 2 * WINDOW
-        halves = [(SETTLE, SETTLE + WINDOW), (SETTLE + WINDOW, end)]
+    for step, case in enumerate(DC_CASES):
+        end = ENABLE + (step + 1) * STEP
+        start = end - 2 * WINDOW
+        halves = [(start, start + WINDOW), (start + WINDOW, end)]
         for direction, store, label in ((+1, rising, "rise"), (-1, falling, "fall")):
             means = [np.mean(measure.edge_delays(t, comparator, t_out, out, vdd / 2, direction, half)) for half in halves]
             measure.settled(*means, 0.2e-9, f"{label} delay at {case} input")
-            value = np.mean(measure.edge_delays(t, comparator, t_out, out, vdd / 2, direction, (SETTLE, end)))
+            value = np.mean(measure.edge_delays(t, comparator, t_out, out, vdd / 2, direction, (start, end)))
             store.append(value)
             figures[f"{label}_{case}_ns"] = value * 1e9
-        figures[f"ripple_ratio_{case}"] = ripple_ratio(t, comparator, record)
-        figures[f"supply_bounce_{case}_v"] = supply_bounce(record, vdd, SETTLE, end)
-        figures[f"device_stress_{case}_v"] = device_stress(record, SETTLE, end)
+        figures[f"ripple_ratio_{case}"] = ripple_ratio(t, comparator, record, start, end)
+        figures[f"supply_bounce_{case}_v"] = supply_bounce(record, vdd, start, end)
+        figures[f"device_stress_{case}_v"] = device_stress(record, start, end)
     figures["rise_spread_ns"] = measure.spread(rising) * 1e9
     figures["fall_spread_ns"] = measure.spread(falling) * 1e9
     figures["spread_ns"] = max(figures["rise_spread_ns"], figures["fall_spread_ns"])
@@ -119,13 +132,13 @@ def delay(folder, vdd):
     return figures
 
 
-def ripple_ratio(t, comparator, record):
-    """Mean of |slope at the crossing / carrier share of that slope - 1| over the measured crossings."""
+def ripple_ratio(t, comparator, record, start, stop):
+    """Mean of |slope at the crossing / carrier share of that slope - 1| over the crossings from start to stop."""
     t_carrier, carrier = difference(record, "tri", "tref")
     ratios = []
     for direction in (+1, -1):
         for crossing in measure.crossings(t, comparator, 0.0, direction):
-            if SETTLE <= crossing <= SETTLE + 2 * WINDOW:
+            if start <= crossing <= stop:
                 step = 2e-9
                 total = (np.interp(crossing + step, t, comparator) - np.interp(crossing - step, t, comparator)) / (2 * step)
                 share = CARRIER_WEIGHT * (np.interp(crossing + step, t_carrier, carrier)
@@ -166,42 +179,56 @@ def count(folder, vdd):
 # TONE
 
 def tone(folder, vdd):
+    """THD over one tone period, after the fundamental fitted on each half of that period has held still."""
     record = measure.read_wrdata(folder / "tone.txt", ["outp", "outn", "clkc", "inp", "inn"])
     t, output = difference(record, "outp", "outn")
-    _, source = difference(record, "inp", "inn")
-    error = t, output - GAIN * source
-    windows_agree(record, vdd, error, 0.1 * 10 ** (-50 / 20) * GAIN * FULL_SCALE_V, "tracking error")
-    result = measure.tone_spectrum(t, output, 5e3, SETTLE, 1)
+    period = 1 / TONE_HZ
+    halves = [measure.fit_tone(t, output, TONE_HZ, period_edges(record, vdd, start, start + period / 2), TONE_HARMONICS)
+              for start in (MEASURE, MEASURE + period / 2)]
+    amplitudes = [fit.amplitude for fit in halves]
+    measure.settled(*amplitudes, 0.1 * 10 ** (TONE_THD_DB / 20) * np.mean(amplitudes), "fundamental")
+    result = measure.tone_spectrum(t, output, TONE_HZ, MEASURE, 1)
     return {"thd_db": result.thd_db, "thd_n_db": result.thd_n_db, "fundamental_v": result.fundamental}
 
 
 # START-UP AND RECOVERY
 
+STARTUP = {"enable": 5e-6, "settled": (20e-6, 30e-6), "overload": 30e-6, "overload_end": 50e-6,
+           "recovered": (65e-6, 75e-6), "zero_input": 75e-6, "disable": 83e-6, "enable_again": 86e-6,
+           "end": 98e-6}
+
+
 def startup(folder, vdd):
-    record = measure.read_wrdata(folder / "startup.txt", ["outp", "outn", "clkc", "inp", "inn"])
+    record = measure.read_wrdata(folder / "startup.txt", ["outp", "outn", "clkc", "inp", "inn", "pvdd", "pvss", *GATES])
     t, output = difference(record, "outp", "outn")
     _, source = difference(record, "inp", "inn")
     band = 0.01 * GAIN * FULL_SCALE_V
-    enable, overload_end, end = 10e-6, 90e-6, t[-1]
     figures = {}
-    for name, start, final in (("settle_us", enable, (60e-6, 70e-6)), ("recovery_us", overload_end, (end - 10e-6, end))):
+    for name, start, final in (("settle_us", STARTUP["enable"], STARTUP["settled"]),
+                               ("recovery_us", STARTUP["overload_end"], STARTUP["recovered"])):
         edges = period_edges(record, vdd, *final)
-        final_value = measure.window_mean(t, output, edges[0], edges[-1])
         wanted = GAIN * measure.window_mean(t, source, edges[0], edges[-1])
+        final_value = measure.window_mean(t, output, edges[0], edges[-1])
         if abs(final_value - wanted) > band:
             raise MeasureError(f"{name}: the output settles at {final_value:.4f} V, not twice the input ({wanted:.4f} V)")
         for leg in ("outp", "outn"):
             rises = measure.crossings(*record[leg], vdd / 2, +1)
             if np.any(np.histogram(rises, edges)[0] == 0):
                 raise MeasureError(f"{name}: {leg} misses a carrier period in its final window")
-        middle = (final[0] + final[1]) / 2
-        measure.settled(measure.window_mean(t, output, *period_edges(record, vdd, final[0], middle)[[0, -1]]),
-                        measure.window_mean(t, output, *period_edges(record, vdd, middle, final[1])[[0, -1]]),
-                        0.1 * band, f"{name} final value")
         edges = period_edges(record, vdd, start, final[1])
         means = measure.interval_means(t, output, edges)
-        outside = np.nonzero(np.abs(means - final_value) > band)[0]
+        outside = np.nonzero(np.abs(means - wanted) > band)[0]
         figures[name] = ((edges[outside[-1] + 1] if len(outside) else edges[0]) - start) * 1e6
+
+    # EN low pulse at zero input
+    # Ten periods don't fit between EN falling and the second EN rise. That start holds the legs
+    # low for eight carrier periods, so the windows around EN falling run on past it.
+    figures["pop_fall_mv"] = pop_mv(record, vdd, STARTUP["disable"] - 3e-6, STARTUP["enable_again"] + 8e-6)
+    figures["pop_rise_mv"] = pop_mv(record, vdd, STARTUP["enable_again"], STARTUP["end"])
+
+    stress = (STARTUP["overload"], STARTUP["recovered"][1])
+    figures["supply_bounce_v"] = supply_bounce(record, vdd, *stress)
+    figures["device_stress_v"] = device_stress(record, *stress)
     return figures
 
 
