@@ -275,6 +275,7 @@ def main():
     parser = argparse.ArgumentParser(description="Run the block benches at the crossed corners.")
     parser.add_argument("--jobs", type=int, default=2, help="runs at a time (default 2)")
     parser.add_argument("--note-only", action="store_true", help="rewrite the note from the last runs")
+    parser.add_argument("--bench", action="append", default=[], help="rerun only this bench, keep the last runs of the others")
     args = parser.parse_args()
 
     config = load(CONFIG)
@@ -290,10 +291,10 @@ def main():
         record.parent.mkdir(parents=True, exist_ok=True)
         record.write_text("\n".join([checkout[0], *checkout[1]]) + "\n")
 
-    runs = reread() if args.note_only else {}
+    runs = reread() if args.note_only or args.bench else {}
+    chosen = [] if args.note_only else args.bench or benches
     with ThreadPoolExecutor(args.jobs) as pool:
-        pending = [] if args.note_only else [pool.submit(simulate, bench, corner)
-                                             for bench in benches for corner in corners]
+        pending = [pool.submit(simulate, bench, corner) for bench in chosen for corner in corners]
         for future in pending:
             run = future.result()
             runs[run.bench, run.corner] = run

@@ -4,7 +4,9 @@ Design review
 The architecture was reviewed before any circuit was drawn, by reviewers who had only the
 specification, the locked limits and the architecture. Each worked concrete cases at the worst
 corner and reported only faults it could show. The architecture was then fixed, and no limit was
-eased. A second reading of the fixed architecture added the cases D1 to D3.
+eased. A second reading of the fixed architecture added the cases D1 to D3. The first whole
+circuit was then read and simulated, and the changed architecture (start-up, edge rate, bench
+timing, CPU budget) was reviewed again, which added R9 to R15.
 
 Each case keeps the test or run that covers it. Where that run is not built yet, the case stands
 in ``signoff/pending``.
@@ -47,8 +49,8 @@ in ``signoff/pending``.
    * - R5
      - moderate
      - Measuring at 40 us lets a design that settles at 45 us read 6 mV of offset.
-     - Settle 60 us. Two successive 5 us windows must agree within a tenth of the row's limit or
-       no figure is printed.
+     - Settle 20 us after EN (the release comes after eight carrier periods). Two successive 5 us
+       windows must agree within a tenth of the row's limit or no figure is printed.
      - Every whole-circuit bench, through ``varpwm.post``.
    * - R6
      - moderate
@@ -92,3 +94,54 @@ in ``signoff/pending``.
        the leg near the rail through the dead time.
      - Project rows ``device_stress_*``. The ``bridge`` bench gives 1.32 V to 1.44 V at 25 mA; the
        ``delay`` bench at +-90 % input does not run yet.
+   * - R9
+     - serious
+     - The legs switched in 0.15 ns and overshot the rails by 85 mV and 137 mV at idle. Separately,
+       any looser step control stopped the whole-circuit transient with 'timestep too small' at a
+       comparator or bridge edge.
+     - Main gates turn on through rppd resistors and off through strong drivers, so the legs switch
+       in 0.55 ns to 1.15 ns. The catch PMOS and NMOS have separate interlocked gates. The stops
+       were traced to Newton iterates that diverge to NaN across a fast switching step in the
+       driver chain on bond-wire supplies; the benches keep reltol 1e-4 with the edge probes.
+     - Project rows ``edge_time_max`` and ``edge_time_min`` with ``dead_time``, ``device_stress_*``
+       and ``supply_bounce_*``. The bisection and option runs are recorded in the failure notes.
+   * - R10
+     - serious
+     - After EN the output sat at -1.1 V mean for about 3 us while the carrier started and the
+       integrators wound up.
+     - Sequencer cell: both legs low and the integrators reset for eight CLKC periods, release on a
+       rising CLKC edge. int1 shorts its outputs and summing nodes differentially, int2 its outputs,
+       its zero nodes and R2.
+     - ``sequencer`` bench (rows ``sequencer_*``) and the project row ``pop`` from ``idle``.
+   * - R11
+     - serious
+     - 25 s of CPU a microsecond put the whole-circuit benches out of CI.
+     - Shorter benches (20 us of settling, 10 kHz tone). ``make speed`` reports the cost of idle and
+       count after settling. The 4 s a microsecond aimed at is not reached (about 25 s).
+     - ``make speed``; CPU and wall time of each bench in the closing figures of the README.
+   * - R12
+     - serious
+     - The two-window mean check can't pass on a tone.
+     - DC benches keep it. The tone bench fits the fundamental with harmonics 2 to 5 over each half
+       of its 100 us period and compares the two amplitudes. Start-up checks each final window
+       against twice the input.
+     - ``tests/test_measure.py`` and ``tests/test_post.py`` (a settled tone passes, a growing one
+       fails, a steady harmonic does not leak into the half fits).
+   * - R13
+     - serious
+     - Releasing the integrators from zero makes the comparator offset a first-period duty error,
+       so a per-period pop limit fails on mismatch alone.
+     - The pop is the largest mean over any ten successive carrier periods.
+     - Row ``pop`` over the ten mismatch samples at tt.
+   * - R14
+     - moderate
+     - The bridge current reverses through both PVDD and PVSS wires, and the bounce after an
+       overload was not checked.
+     - Two pads each for PVDD and PVSS in the board model. Bounce and stress rows over the overload.
+     - Project rows ``supply_bounce_overload`` and ``device_stress_overload`` from ``startup``.
+   * - R15
+     - moderate
+     - EN falling mid-period cut the bridge and left a partial period with a mean up to VDD/4.
+     - The sequencer stops the bridge on the next rising CLKC edge and removes the bias after it.
+     - ``sequencer`` rows ``sequencer_stop`` and ``sequencer_bias_order``. The ``startup`` bench's EN
+       low pulse gives ``pop_en_fall`` and ``pop_en_rise_again``.

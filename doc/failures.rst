@@ -37,6 +37,45 @@ Bridge
   thin oxide. PMOS capacitors, which leak about seven times less, replace them.
 - **0.106 V of supply bounce** for a 100 mA reversal with 1 nF and 0.6 ohm of damping (lumped
   estimate). The decoupling is now 1.5 nF behind 0.5 ohm.
+- **Legs switching in 0.15 ns** (``bridge``, tt, 0.04 ns to 0.13 ns 10 % to 90 %, 85 mV above the
+  supply at idle). Strong final drivers switched the 3.4 mm and 1.2 mm switches as fast as they
+  could. The turn-on of each main gate now runs through a switch and an rppd resistor (190 ohm
+  high side, 450 ohm low side) while the turn-off stays strong, which gives 0.55 ns to 1.15 ns at
+  the four corners. Sized first with transistors alone, the turn-on spread too far over corners:
+
+  ============================================================ ==================================
+  Change                                                       Result (bridge bench)
+  ============================================================ ==================================
+  final drivers at 1/8 width                                   0.14 ns to 0.38 ns
+  final drivers at 1/16 width                                  0.30 ns to 0.62 ns, catch fought
+                                                               the slow turn-off
+  turn-on 6 um, catch delay two stages                         0.53 ns at ff_cold, 1.98 ns at
+                                                               ss_hot, 0.42 ns with 5 um at ff
+  turn-on 3 um                                                 dead time 3.36 ns at tt
+  ============================================================ ==================================
+
+- **Shoot-through through a single-gate catch** (``bridge``, idle own current 117 uA to 299 uA,
+  53 uA before). With slow gates, the catch inverter either lagged the incoming main switch and
+  conducted against it, or led and let the load current push the leg past the rail. The catch
+  PMOS and NMOS now have separate gates, each enabled only while the opposite catch gate is off and
+  released through an rppd (2.7 kohm, 2.9 kohm) when the incoming main switch is enabled. Idle own
+  current is 82 uA to 283 uA. The floor comes from the edge-time row itself: at idle the load
+  current alone would swing the 2.7 pF leg in about 0.2 ns, so the outgoing catch has to slow it,
+  which costs about 70 uA at tt. Attempts that did worse:
+
+  ============================================================ ==================================
+  Change                                                       Result (3.2 us deck, tt)
+  ============================================================ ==================================
+  catch gates from the main final stages, weak release         907 uA loaded
+  catch released by gates sensing the opposite main gate       826 uA loaded, release too late
+  catch interlocked with the opposite catch gate, strong       163 uA idle, 0.67 V overshoot
+  release
+  catch released at the incoming main's threshold              250 uA to 300 uA idle
+  main turn-on waiting for the catch's Miller plateau          208 uA to 231 uA, 0.45 V to 0.70 V
+                                                               overshoot
+  final design with slower catch release (14 um resistors)     ff_cold 455 uA, bounce 0.107 V
+  ============================================================ ==================================
+
 
 Carrier and PWM core
 --------------------
@@ -87,6 +126,12 @@ Start-up sequencer and integrator reset
   255 mV, and putting ``hold`` on top of the bias_en NAND keeps its inner node within 40 mV.
 - **3.7 mV left on C2 after eight periods** at ss_cold with 2 um switches. 4 um switches leave
   3 uV.
+- **Sequencer bench stops at a CLKC edge at crossed corners.** At ff, 1.32 V, -10 C with res and
+  cap wcs, and later at fs, 1.08 V, 70 C, the block bench stopped with 'timestep too small' 0.3 ns
+  after a CLKC edge while the counter ran, at reltol 1e-4. The step after the edge moves the clock
+  gate and every transmission-gate latch of the counter at once, and the Newton iterate diverges
+  as in the bridge. The 1 pF pin capacitance cleared the first corner and not the second, so the
+  case stays open (``make crossed``).
 
 Whole circuit
 -------------
@@ -120,8 +165,68 @@ Whole circuit
   its whole 82 us (1981 s of CPU) where it had stopped at 8.3 us. The probe is in
   ``benches/board.inc``.
 
-- **Whole-circuit runs are too slow for CI.** The transient costs 9 s to 25 s of CPU a
-  microsecond (the bridge alone about 1.7 s), so idle needs about 14 min and tone about 45 min. The
-  whole-circuit benches therefore run in CI with a 1 minute limit (3 minutes in ``signoff run``) and
-  stop there, and their rows
-  stand in ``signoff/pending`` until the runs are faster.
+- **What the stop is.** With ``set ngdebug`` in the start-up file, ngspice prints "node vdd_wire
+  is nan" at every retry after the first failed step, so the whole solution is NaN and no smaller
+  step can recover. The node in the message is only the first unknown in ngspice's order. On the
+  bridge bench at ff_cold (36 mA, reltol 1e-3, 25 ns largest step) the stop falls at the same
+  point, 0.3 ns into an input edge, with itl4 at 5 or 50, gmin 1e-10, rshunt 1e9, relaxed abstol
+  and vntol, and KLU. Only method=trap, maxord=1 and smaller steps moved it. A single PSP or rppd
+  device driven with random terminal voltages up to 300 V at ss and ff evaluates without a NaN, so
+  the NaN comes from a Newton iterate that diverges when one step spans a fast switching event,
+  not from one device at a bad bias.
+- **Where it starts.** A harsher bridge bench drives the input from a triangle through two
+  inverters, so every edge starts inside a step rather than at a source breakpoint. At reltol
+  1e-3 all 18 runs (tt, ss_cold, ff_cold, six load currents, 10 us each) stopped within the first
+  few edges. Bisection on that bench, counting runs that reached 10 us:
+
+  ========================================================== =======
+  Bridge content (bond-wire supplies unless noted)            Ran
+  ========================================================== =======
+  input stage and command gates only                          18/18
+  plus non-overlap gates and tapered drivers, no switches     7/18
+  the same on ideal supplies                                  17/18
+  the same with the non-overlap feedback opened               15/18
+  whole bridge                                                0/18
+  whole bridge on ideal supplies                              10/18
+  whole bridge, catch removed                                 0/18
+  whole bridge, switches eight times smaller                  0/18
+  whole bridge, 200 ohm across each bond wire                 0/18
+  whole bridge, 1 ohm between VSS and PVSS                    0/18
+  whole bridge, 100 pF damped VDD decoupling                  0/18
+  whole bridge, gate resistance of the model removed          0/18
+  whole bridge, 10 Mohm on each stack node                    0/18
+  each device group in turn on ngspice's level-1 MOS          0 to 2/18
+  every device on ngspice's level-1 MOS                       18/18
+  ========================================================== =======
+
+  No single structure carries the stop. The driver chain on bond-wire supplies is the smallest
+  part that shows it, and it needs the kit's PSP devices, which have no voltage limiting.
+
+- **What holds.** Step control near the edges. On the triangle bench (18 runs of 10 us):
+
+  ========================================================== ======= ==============
+  Options                                                     Ran     CPU, 180 us
+  ========================================================== ======= ==============
+  reltol 1e-3                                                 0/18
+  reltol 1e-3, 1 ns largest step                              6/18    563 s
+  reltol 1e-4                                                 9/18    750 s
+  reltol 1e-3 with the edge probes (trtol 1)                  3/18    454 s
+  the same with xtrtol 7                                      0/18
+  reltol 5e-4 with the edge probes                            14/18   768 s
+  reltol 2e-4 with the edge probes                            17/18   1041 s
+  reltol 1e-4 with the edge probes                            18/18   1835 s
+  ========================================================== ======= ==============
+
+  The whole circuit at tt with the sequencer (idle, 31 us) ran to its end at reltol 1e-4, 2e-4 and
+  1e-3 with the edge probes, in 869 s, 684 s and 461 s of wall time on a loaded machine, and the
+  offset windows of the three runs agreed within 0.02 mV. Four further runs at reltol 1e-3 stopped
+  0.3 ns after a CLKC edge while the sequencer counted (with or without the probes, xtrtol 7, or a
+  20 ns largest step), and the sequencer block bench stops the same way at reltol 1e-4 at the
+  crossed corner ff, 1.32 V, -10 C, res and cap wcs. The benches therefore keep reltol 1e-4 with
+  the edge probes, and every pin now carries 1 pF of pad capacitance, which also rounds the
+  corners of the ideal source edges.
+- **Whole-circuit runs stay slow.** At reltol 1e-4 with the edge probes the idle run at tt takes
+  about 1,630 timepoints a microsecond after settling: about 500 at each bridge edge, about 200 at
+  each CLKC edge and 200 at the 5 ns largest step in between. That is about 25 s of CPU a
+  microsecond against the 4 s aimed at. Slowing the legs to about 1 ns did not lower the bridge
+  bench's cost (198 s before, 164 s to 189 s after), and lumping the decoupling saved 2 %.

@@ -15,18 +15,24 @@ the same slope at every duty.
           │          ▲                             ▲ ▲ (pwm_sum + pwm_cmp)
           │          └──── Rf from OUTP/OUTN       │ └── tri/tref ◄── carrier ◄── CLKC
           └──────────── feedforward (pwm_sum) ─────┘
- IBIAS, EN ──► bias ──► every block           CLKT, TEST, OUTP, OUTN, CLKC ──► tcount ──► TWORD
+ EN, CLKC ──► sequencer ──► run (bridge), hold (int1, int2), bias_en (bias, carrier)
+ IBIAS ──► bias ──► every block                CLKT, TEST, OUTP, OUTN, CLKC ──► tcount ──► TWORD
 ```
+
+After EN rises the sequencer holds both legs low and resets both integrators for eight CLKC
+periods, then releases the bridge on a rising CLKC edge. When EN falls it stops the bridge on the
+next rising CLKC edge and only then removes the bias.
 
 ## Blocks
 
 | Cell | File | Contents |
 |---|---|---|
-| int1 | cells/int1.spice | two-stage Miller OTA with continuous-time CMFB, Rin = 40 kohm, Rf = 80 kohm, C1 = 20 pF, clamps |
-| int2 | cells/int2.spice | same topology, R2 = 400 kohm, C2 = 24 pF with Rz = 200 kohm, clamps |
+| int1 | cells/int1.spice | two-stage Miller OTA with continuous-time CMFB, Rin = 40 kohm, Rf = 80 kohm, C1 = 20 pF, clamps, reset switches |
+| int2 | cells/int2.spice | same topology, R2 = 400 kohm, C2 = 24 pF with Rz = 200 kohm, clamps, reset switches |
 | carrier | cells/carrier.spice | VDD/R_T charge current into a cap_cmim integrator, mid-level servo, tref buffer |
 | pwm_core | cells/pwm_core.spice | pwm_sum (20 rppd units a side) and pwm_cmp (two-stage comparator) |
-| bridge | cells/bridge.spice | non-overlap generator on VDD, tapered drivers, H-bridge with catch sections, 1.5 nF damped decoupling |
+| bridge | cells/bridge.spice | one leg cell used twice: non-overlap logic on VDD, drivers with resistor-set turn-on for about 1 ns edges, switches, catch devices with interlocked gates; 1.5 nF damped decoupling |
+| sequencer | cells/sequencer.spice | three-bit CLKC counter, run flip-flop, clock gate; run, hold and bias_en |
 | bias | cells/bias.spice | IBIAS mirror bank, EN gating |
 | varpwm | cells/varpwm.spice | top netlist with estimated wire loads |
 | tcount | rtl/tcount.sv | test counter (SystemVerilog), run in ngspice through d_cosim |
@@ -41,7 +47,7 @@ the same slope at every duty.
 | EN | in | 0 to VDD | enable; low holds both legs low and every bias off |
 | OUTP, OUTN | out | 0 to VDD | bridge legs |
 | VDD, VSS | supply | 1.08 V to 1.32 V | analog blocks, comparator, non-overlap logic |
-| PVDD, PVSS | supply | same as VDD | drivers and H-bridge |
+| PVDD, PVSS | supply, two pads each | same as VDD | drivers and H-bridge |
 | CLKT, TEST | in | 32.768 MHz, 0 to VDD | test counter clock and test mode |
 | TWORD | out | 0 to VDD | serial test word: start 1, OUTP count, OUTN count (12 bits each, MSB first), even parity, stop 1 |
 
@@ -88,8 +94,8 @@ Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3.11 with numpy, scipy
 
 ## Use
 
-A 5 kHz tone through the whole circuit at tt, with a PNG of the output in doc/tone_tt.png
-(an estimated 45 minutes of CPU, from the cost of shorter runs):
+A 10 kHz tone at -1 dBFS through the whole circuit at tt, with a PNG of the output in
+doc/tone_tt.png:
 
     make tone
 
@@ -98,4 +104,7 @@ The tests, then the whole sign-off run (the CI's test command):
     make check
 
 `make tables` regenerates the sizing tables in design/tables/ from ngspice sweeps at every corner,
-and `make bench BENCH=noise CORNER=ss_hot` runs one bench at one corner.
+and `make bench BENCH=noise CORNER=ss_hot` runs one bench at one corner. `make speed` prints the
+CPU seconds per simulated microsecond of idle and count at tt after settling, with timepoints,
+rejections and iterations. `make crossed` runs every block bench at seven crossed corners outside
+the locked ones and writes doc/crossed_corners.rst.
