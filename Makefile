@@ -32,8 +32,8 @@ bench: rtl
 
 # MAIN JOB
 tone: rtl
-	signoff sim $(CONFIG) tone --corner tt
-	$(PYTHON) -m varpwm.plot build/signoff/varpwm.sim.tone/spec/tone/tt/tone.txt doc/tone_tt.png
+	signoff sim $(CONFIG) tone_full --corner tt
+	$(PYTHON) -m varpwm.plot build/signoff/varpwm.sim.tone_full/spec/tone_full/tt/tone.txt doc/tone_tt.png
 
 # SIMULATION SPEED
 speed: rtl

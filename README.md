@@ -53,36 +53,44 @@ next rising CLKC edge and only then removes the bias.
 
 ## Results
 
-All figures are on the schematic, from `signoff run signoff/varpwm.toml` or `signoff sim` of the
-bench named, with the kit's corner models. None comes from the model or from an extracted layout.
+All figures are on the schematic with the kit's corner models, from `signoff run
+signoff/varpwm.toml` (the same figures from `signoff sim` of the bench named). None comes from the
+model or from an extracted layout.
 
 | Row | Bench | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| noise | noise | at most 12 uVrms | 9.32 | 10.77 | 8.98 | 8.12 |
-| int1_dm_pm | int1_loop | at least 55 deg | 90.2 | 92.0 | 100.6 | 86.4 |
-| int1_cm_pm | int1_loop | at least 45 deg | 71.0 | 72.8 | 77.5 | 68.1 |
-| int2_dm_pm | int2_loop | at least 55 deg | 85.9 | 88.2 | 90.7 | 82.6 |
-| int2_cm_pm | int2_loop | at least 45 deg | 78.5 | 79.7 | 83.8 | 76.6 |
-| carrier_overshoot | carrier | at most 25 % | 9.9 | 9.9 | 10.0 | 10.2 |
-| carrier_startup | carrier | at most 20 us | 5 | 7 | 9 | 4 |
-| dead_time | bridge | at most 3 ns | 0.33 | 0.50 | 0.50 | 0.23 |
-| supply_bounce_bridge | bridge | at most 0.1 V | 0.054 | 0.052 | 0.051 | 0.065 |
-| device_stress_bridge | bridge | at most 1.65 V | 1.37 | 1.32 | 1.34 | 1.44 |
-| comparator delay, largest (project) | pwm_cmp | at most 5 ns | 4.08 | 4.20 | 4.64 | 4.34 |
-| comparator spread, worse edge (project) | pwm_cmp | (2 ns row on the whole circuit) | 0.38 | 0.29 | 0.40 | 0.46 |
+| noise (uVrms) | noise | at most 12 | 9.32 | 10.77 | 8.98 | 8.12 |
+| int1_dm_pm (deg) | int1_loop | at least 55 | 90.1 | 92.0 | 100.5 | 86.3 |
+| int1_cm_pm (deg) | int1_loop | at least 45 | 71.0 | 72.8 | 77.5 | 68.1 |
+| int2_dm_pm (deg) | int2_loop | at least 55 | 85.7 | 88.0 | 90.4 | 82.3 |
+| int2_cm_pm (deg) | int2_loop | at least 45 | 78.5 | 79.7 | 83.8 | 76.6 |
+| carrier_overshoot (%) | carrier | at most 25 | 9.9 | 9.9 | 10.0 | 10.2 |
+| carrier_startup (us) | carrier | at most 20 | 5 | 7 | 9 | 4 |
+| comparator_delay (ns, project) | pwm_cmp | at most 5 | 4.08 | 4.20 | 4.64 | 4.34 |
+| dead_time (ns, project) | bridge | at most 3 | 1.63 | 2.01 | 1.96 | 1.45 |
+| supply_bounce_bridge (V, project) | bridge | at most 0.1 | 0.057 | 0.039 | 0.036 | 0.087 |
+| device_stress_bridge (V, project) | bridge | at most 1.65 | 1.34 | 1.42 | 1.47 | 1.44 |
+| edge_time_max (ns, project) | bridge | at most 2 | 1.00 | 1.11 | 1.15 | 0.72 |
+| edge_time_min (ns, project) | bridge | at least 0.5 | 0.57 | 0.64 | 0.62 | 0.55 |
+| sequencer_release (periods, project) | sequencer | exactly 8 | 8 | 8 | 8 | 8 |
+| sequencer_stop (ns, project) | sequencer | at most 1000 | 900.5 | 900.7 | 900.8 | 900.3 |
+| edge_delay_spread (ns) | delay | at most 2 (stretch 0.5) | 0.22 | 0.14 | 0.17 | 0.28 |
+| device_stress_delay (V, project) | delay | at most 1.65 | 1.45 | 1.59 | 1.63 | 1.52 |
+| supply_bounce_delay (V, project) | delay | at most 0.1 | 0.084 | 0.070 | 0.068 | **0.111** |
+| efficiency (%) | efficiency | at least 78 | 88.4 | no figure | no figure | see below |
 
-Every whole-circuit bench (delay, efficiency, idle, count, tone, startup) exists and runs in CI, but
-none finishes there: a run costs 9 s to 25 s of CPU a microsecond, and the benches stop at a limit
-that keeps CI within its time. Before the timestep guard in benches/board.inc, ngspice also
-stopped with "timestep too small" at a bridge switching edge (see doc/failures.rst). So CI gives
-no whole-circuit figure yet. Those rows, the model, the logic's bench and flow, the drawn pwm_core
-and the planted faults are listed in `signoff/pending`.
+The edge-delay spread is taken on the schematic of pwm_core, which is not drawn yet. The
+efficiency runs at ss_hot and ss_cold print no figure, because the load power still moves by more
+than the 0.1 mW that the self-check allows between 21 us and 31 us. For the same reason the idle
+runs print no idle current, offset or pop: the release after eight carrier periods leaves a
+first-period error of up to 108 mV and a loop tail of about 3.5 us, which is not settled 20 us
+after EN. Read from the idle records, the supply current is 0.70 mA to 0.72 mA and the largest
+ten-period mean is 8 mV to 31.6 mV over the ten mismatch samples.
 
-One idle run at tt was taken by hand outside CI: the deck that
-`signoff sim signoff/varpwm.toml idle --corner tt` writes, run to its end in ngspice and measured by
-`python3 -m varpwm.post idle`. It covered 82 us in 1981 s of CPU with no stop, and gave 0.602 mA of
-idle supply current against the 1.2 mA limit and 0.0002 mV of offset without mismatch (the offset
-row needs its ten mismatch samples, which were not run).
+The count, tone and startup benches exist but are cut at one minute in CI, because at about 25 s
+to 45 s of CPU a simulated microsecond they would need about 40, 55 and 45 minutes a run. Every
+unmet or unmeasured row, the model, the logic's bench and flow, the drawn pwm_core and the planted
+faults are listed in `signoff/pending`, which CI prints.
 
 ## Tools
 
