@@ -50,7 +50,7 @@ Release after EN                8 CLKC periods     8         8         8        
 Edge-delay spread               at most 2 ns       0.22      0.14      0.17      0.28
 Device stress, +-90 % input     at most 1.65 V     1.45      1.59      1.63      1.52
 Supply bounce, +-90 % input     at most 0.1 V      0.084     0.070     0.068     0.111
-Efficiency at 10 mW             at least 78 %      88.4      no figure no figure
+Efficiency at 10 mW             at least 78 %      88.4      no figure no figure 87.7
 =============================== ================== ========= ========= ========= =========
 
 The supply bounce at ff_cold with +-90 % input misses its limit. The efficiency runs at ss_hot and

@@ -77,15 +77,16 @@ model or from an extracted layout.
 | edge_delay_spread (ns) | delay | at most 2 (stretch 0.5) | 0.22 | 0.14 | 0.17 | 0.28 |
 | device_stress_delay (V, project) | delay | at most 1.65 | 1.45 | 1.59 | 1.63 | 1.52 |
 | supply_bounce_delay (V, project) | delay | at most 0.1 | 0.084 | 0.070 | 0.068 | **0.111** |
-| efficiency (%) | efficiency | at least 78 | 88.4 | no figure | no figure | see below |
+| efficiency (%) | efficiency | at least 78 | 88.4 | no figure | no figure | 87.7 |
 
 The edge-delay spread is taken on the schematic of pwm_core, which is not drawn yet. The
 efficiency runs at ss_hot and ss_cold print no figure, because the load power still moves by more
 than the 0.1 mW that the self-check allows between 21 us and 31 us. For the same reason the idle
 runs print no idle current, offset or pop: the release after eight carrier periods leaves a
 first-period error of up to 108 mV and a loop tail of about 3.5 us, which is not settled 20 us
-after EN. Read from the idle records, the supply current is 0.70 mA to 0.72 mA and the largest
-ten-period mean is 8 mV to 31.6 mV over the ten mismatch samples.
+after EN. One of the ten mismatch samples settled and gave 0.72 mA, 0.77 mV of offset and a pop of
+9.3 mV. Read from the other idle records, the supply current is 0.70 mA to 0.72 mA and the largest
+ten-period mean is 8 mV to 31.6 mV.
 
 The count, tone and startup benches exist but are cut at one minute in CI, because at about 25 s
 to 45 s of CPU a simulated microsecond they would need about 40, 55 and 45 minutes a run. Every
