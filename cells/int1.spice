@@ -81,7 +81,7 @@ xc2b gp outn cap_cmim w=81.6u l=81.6u
 * differential charge while the common mode of each side stays where its own loop puts it.
 * Shorting each C1 alone would tie the output common mode to the summing nodes, which
 * the low legs pull to a third of the supply, and the OTA then settles near ground.
-xmhold_out outp hold outn vss sg13_lv_nmos w=4u l=0.13u      $ 19 kohm at ss_cold, 0.4 us with C1
+xmhold_out outp hold outn vss sg13_lv_nmos w=4u l=0.13u      $ about 19 kohm at mid-supply, ss_cold
 xmhold_in gp hold gn vss sg13_lv_nmos w=4u l=0.13u
 
 * Clamps. Each device is gated by the opposite output, so it turns on with the
