@@ -11,6 +11,9 @@ vclock clock_source 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
 rclock clock_source clk 50
 venable enable_source 0 pwl(0 0 5u 0 5.001u {vdd})
 renable enable_source en 50
+* Hold falls on the eighth rising clock edge after EN, as the sequencer releases it.
+vhold hold_source 0 pwl(0 {vdd} 13u {vdd} 13.001u 0)
+rhold hold_source hold 50
 
 * LOAD
 * Input and loop-filter pins sit at mid-supply behind 100 ohm.
@@ -25,7 +28,7 @@ xcore lfp lfn inp inn tri tref out ib_core vdd_core 0 pwm_core
 * A 0.15 uA step into the integrator summing node moves the mid-level by about 90 mV.
 istep 0 xdut.sum pwl(0 0 50u 0 50.01u 0.15u)
 
-xdut clk tri tref ib_carrier en vdd_carrier 0 carrier
+xdut clk tri tref ib_carrier en hold vdd_carrier 0 carrier
 
 .save v(tri) v(tref) i(vdd_carrier) i(vdd_core)
 .tran 2n 90u

@@ -10,7 +10,7 @@ vinn inn_src 0 {vdd/2}
 ven en_src 0 pwl(0 0 1u 0 1.001u {vdd})
 
 .save v(outp) v(outn) v(clkc) vvdd#branch vpvdd#branch
-.tran 1n 31u 0 5n
+.tran 1n 36u 0 5n
 
 .control
 run

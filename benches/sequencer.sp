@@ -25,12 +25,15 @@ xbridge_nn 0 run 0 0 sg13_lv_nmos w=2u l=0.13u
 xbridge_np vdd run vdd vdd sg13_lv_pmos w=2u l=0.13u
 xwire_run run 0 cparasitic c=20f
 
-* HOLD LOAD, INTEGRATOR SWITCHES AT MID-SUPPLY
+* HOLD LOAD, INTEGRATOR AND SERVO SWITCHES AT MID-SUPPLY
 vmid mid 0 {vdd/2}
-xint1_p mid hold mid 0 sg13_lv_nmos w=4u l=0.13u
-xint1_n mid hold mid 0 sg13_lv_nmos w=4u l=0.13u
-xint2_p mid hold mid 0 sg13_lv_nmos w=4u l=0.13u
-xint2_n mid hold mid 0 sg13_lv_nmos w=4u l=0.13u
+xint1_out mid hold mid 0 sg13_lv_nmos w=16u l=0.13u
+xint1_in mid hold mid 0 sg13_lv_nmos w=16u l=0.13u
+xint2_out mid hold mid 0 sg13_lv_nmos w=16u l=0.13u
+xint2_zero mid hold mid 0 sg13_lv_nmos w=16u l=0.13u
+xint2_inp mid hold mid 0 sg13_lv_nmos w=16u l=0.13u
+xint2_inn mid hold mid 0 sg13_lv_nmos w=16u l=0.13u
+xcarrier_servo mid hold mid 0 sg13_lv_nmos w=4u l=0.13u
 xwire_hold hold 0 cparasitic c=30f
 
 * BIAS_EN LOAD, BIAS AND CARRIER ENABLE GATES

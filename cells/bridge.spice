@@ -86,11 +86,12 @@ xlegp ina en outp gate_hp gate_lp gate_chp gate_clp vdd vss pvdd pvss bridge_leg
 xlegn inb en outn gate_hn gate_ln gate_chn gate_cln vdd vss pvdd pvss bridge_leg
 
 * PVDD DECOUPLING
-* PMOS capacitors are used because 1.5 nF of NMOS gate would leak about 190 uA at ff_cold.
-* The 1.5 nF in series with 0.5 ohm damps the 2 nH supply loop and holds the bounce near 0.09 V
-* for a 100 mA reversal. Ten sections of 150 pF behind 5 ohm each are lumped into one instance
-* of each device for simulation speed.
-xrdc decap pvss pvss rppd w=40u l=0.5u b=0 m=10
-xmdc pvdd decap pvdd pvdd sg13_lv_pmos w=10u l=10u ng=1 m=1230
+* PMOS capacitors are used because NMOS gate would leak about 190 uA a nanofarad at ff_cold.
+* With two pads on each rail the supply loop is about 1 nH. A 100 mA reversal at ff_cold bounced
+* the rails by 0.110 V with 1.5 nF behind 0.5 ohm, 0.089 V with 3 nF, 0.099 V with 0.25 ohm and
+* 0.066 V with both (bridge bench at 82 % duty). Twenty sections of 150 pF behind 5 ohm each are
+* lumped into one instance of each device for simulation speed.
+xrdc decap pvss pvss rppd w=40u l=0.5u b=0 m=20                      $ 0.25 ohm
+xmdc pvdd decap pvdd pvdd sg13_lv_pmos w=10u l=10u ng=1 m=2460         $ 3 nF, 0.25 mm2 of gate
 
 .ends bridge

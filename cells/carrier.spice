@@ -1,4 +1,4 @@
-.subckt carrier clk tri tref ib en vdd vss
+.subckt carrier clk tri tref ib en hold vdd vss
 
 * ENABLE AND BIAS
 xm_en_b_n en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -64,5 +64,11 @@ xr_servo1 tri servo1 vss rppd w=0.5u l=38.8u b=9
 xr_servo2 servo1 servo_filter vss rppd w=0.5u l=38.8u b=9
 xr_servo3 servo_filter sum vss rppd w=0.5u l=38.8u b=9
 xc_servo servo_filter tref cap_cmim w=72.6u l=72.6u                  ; 7.9 pF, damping ratio near 0.65
+
+* FAST SETTLING IN HOLD
+* While the bridge is held the filter is bypassed, so the servo is a single 400 kohm pole that
+* brings the mid-level near its final value before release. Left alone it overshot by 25 mV
+* and was still moving 8 us after release, which the loop followed as an offset.
+xm_servo_fast servo_filter hold sum vss sg13_lv_nmos w=4u l=0.13u     ; 16.5 kohm at ss_cold, small against 200 kohm
 
 .ends carrier

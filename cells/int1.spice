@@ -81,8 +81,9 @@ xc2b gp outn cap_cmim w=81.6u l=81.6u
 * differential charge while the common mode of each side stays where its own loop puts it.
 * Shorting each C1 alone would tie the output common mode to the summing nodes, which
 * the low legs pull to a third of the supply, and the OTA then settles near ground.
-xmhold_out outp hold outn vss sg13_lv_nmos w=4u l=0.13u      $ about 19 kohm at mid-supply, ss_cold
-xmhold_in gp hold gn vss sg13_lv_nmos w=4u l=0.13u
+* An input signal in hold flows through the summing-node switch, so both are sized for ss_cold.
+xmhold_out outp hold outn vss sg13_lv_nmos w=16u l=0.13u     $ 1.7 kohm at mid-supply, ss_cold (4 um gave 16.5 kohm)
+xmhold_in gp hold gn vss sg13_lv_nmos w=16u l=0.13u
 
 * Clamps. Each device is gated by the opposite output, so it turns on with the
 * differential swing and leaks only nanoamps inside the normal ripple.

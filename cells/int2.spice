@@ -75,10 +75,10 @@ xc2b zero2 outn cap_cmim w=89.4u l=89.4u
 * no differential charge. R2 is shorted as well, so the summing nodes follow int1 at mid-supply
 * in hold. Without that they hang on 600 kohm, the outputs falling at bias-up pull them low
 * through C2, and the input pair starves with both outputs near ground.
-xmhold_out outp hold outn vss sg13_lv_nmos w=4u l=0.13u      $ about 19 kohm at mid-supply, ss_cold
-xmhold_zero zero1 hold zero2 vss sg13_lv_nmos w=4u l=0.13u
-xmhold_inp inp hold gn vss sg13_lv_nmos w=4u l=0.13u
-xmhold_inn inn hold gp vss sg13_lv_nmos w=4u l=0.13u
+xmhold_out outp hold outn vss sg13_lv_nmos w=16u l=0.13u     $ 1.7 kohm at mid-supply, ss_cold
+xmhold_zero zero1 hold zero2 vss sg13_lv_nmos w=16u l=0.13u
+xmhold_inp inp hold gn vss sg13_lv_nmos w=16u l=0.13u
+xmhold_inn inn hold gp vss sg13_lv_nmos w=16u l=0.13u
 
 * clamps across the whole feedback branch, gated by the opposite output
 xmclampn1 gn outn outp vss sg13_lv_nmos w=0.5u l=0.13u

@@ -11,18 +11,25 @@ xmsel_run_n stopped en run vss sg13_lv_nmos w=0.3u l=0.13u
 xmsel_run_p stopped enb run vdd sg13_lv_pmos w=0.3u l=0.13u
 xmsel_hold_n stopped enb hold vss sg13_lv_nmos w=0.3u l=0.13u
 xmsel_hold_p stopped en hold vdd sg13_lv_pmos w=0.3u l=0.13u
-xmgate_n1 clock_b clkc vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmgate_n2 clock_b stopped vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmgate_p1 clock_b_s stopped vdd vdd sg13_lv_pmos w=2u l=0.13u      $ series pair, edges near those of the pull-down
-xmgate_p2 clock_b clkc clock_b_s vdd sg13_lv_pmos w=2u l=0.13u
-xmclock_n clock clock_b vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmclock_p clock clock_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+* The gate and the clock inverter have 0.5 um channels to slow both clock edges. With
+* 0.13 um channels an edge switched every counter latch within one timestep, and the
+* PSP Newton iterate, which has no voltage limiting, diverged at crossed corners.
+xmgate_n1 clock_b clkc vss vss sg13_lv_nmos w=0.5u l=0.5u
+xmgate_n2 clock_b stopped vss vss sg13_lv_nmos w=0.5u l=0.5u
+xmgate_p1 clock_b_s stopped vdd vdd sg13_lv_pmos w=2u l=0.5u       $ series pair, edges near those of the pull-down
+xmgate_p2 clock_b clkc clock_b_s vdd sg13_lv_pmos w=2u l=0.5u
+xmclock_n clock clock_b vss vss sg13_lv_nmos w=0.5u l=0.5u
+xmclock_p clock clock_b vdd vdd sg13_lv_pmos w=1u l=0.5u
 
 * COUNTER
 * Three static toggle flip-flops in a ripple chain, each clocked on its rising edge.
 * Reset acts through the master feedback, which is closed only while the clock is
 * high, so a stage clears once its clock rests high. The stage before it clears
 * first and lifts that clock.
+* On a supply ramp the stages sit near mid-supply until the supply nears the
+* threshold voltage, and then clear one after another within a single timestep.
+* At cold corners the PSP Newton iterate diverged there, so a gate capacitor to
+* vdd on each qb starts the stage near its cleared state.
 
 * stage 0
 xm0in_n stage0_master clock_b q0b vss sg13_lv_nmos w=0.3u l=0.13u
@@ -41,6 +48,7 @@ xm0q_n q0 stage0_slave vss vss sg13_lv_nmos w=0.3u l=0.13u
 xm0q_p q0 stage0_slave vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xm0qb_n q0b q0 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xm0qb_p q0b q0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xm0start vdd q0b vdd vdd sg13_lv_pmos w=2u l=1u           $ lifts q0b on a ramp, like xmrstart
 xm0keep_n stage0_slave clock_b q0b vss sg13_lv_nmos w=0.3u l=0.13u
 xm0keep_p stage0_slave clock q0b vdd sg13_lv_pmos w=0.3u l=0.13u
 
@@ -61,6 +69,7 @@ xm1q_n q1 stage1_slave vss vss sg13_lv_nmos w=0.3u l=0.13u
 xm1q_p q1 stage1_slave vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xm1qb_n q1b q1 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xm1qb_p q1b q1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xm1start vdd q1b vdd vdd sg13_lv_pmos w=2u l=1u
 xm1keep_n stage1_slave q0 q1b vss sg13_lv_nmos w=0.3u l=0.13u
 xm1keep_p stage1_slave q0b q1b vdd sg13_lv_pmos w=0.3u l=0.13u
 
@@ -81,6 +90,7 @@ xm2q_n q2 stage2_slave vss vss sg13_lv_nmos w=0.3u l=0.13u
 xm2q_p q2 stage2_slave vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xm2qb_n q2b q2 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xm2qb_p q2b q2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xm2start vdd q2b vdd vdd sg13_lv_pmos w=2u l=1u
 xm2keep_n stage2_slave q1 q2b vss sg13_lv_nmos w=0.3u l=0.13u
 xm2keep_p stage2_slave q1b q2b vdd sg13_lv_pmos w=0.3u l=0.13u
 
@@ -113,6 +123,7 @@ xmrfb_p run_master_fb run_master_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xmrhold_n run_master clock run_master_fb vss sg13_lv_nmos w=0.3u l=0.13u
 xmrhold_p run_master clock_b run_master_fb vdd sg13_lv_pmos w=0.3u l=0.13u
 xmrstart vdd run_master_b vdd vdd sg13_lv_pmos w=2u l=1u         $ gate capacitance to vdd lifts run_master_b on a ramp
+xmrclear vss run_master vss vss sg13_lv_nmos w=2u l=1u           $ holds run_master low on a ramp, away from the trip point
 xmrpass_n run_slave clock run_master_b vss sg13_lv_nmos w=0.3u l=0.13u
 xmrpass_p run_slave clock_b run_master_b vdd sg13_lv_pmos w=0.3u l=0.13u
 xmrkeep_n run_slave clock_b hold vss sg13_lv_nmos w=0.3u l=0.13u
@@ -123,8 +134,8 @@ xmrkeep_p run_slave clock hold vdd sg13_lv_pmos w=0.3u l=0.13u
 * taken from run and bias_en from hold, so at a stop bias_en falls after run.
 xmrun_n run run_slave vss vss sg13_lv_nmos w=1u l=0.13u            $ 8 um of bridge gates and 20 fF of route
 xmrun_p run run_slave vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmhold_n hold run vss vss sg13_lv_nmos w=1u l=0.13u                $ 16 um of switch gates and 30 fF of route
-xmhold_p hold run vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmhold_n hold run vss vss sg13_lv_nmos w=2u l=0.13u                $ 100 um of switch gates and 30 fF of route
+xmhold_p hold run vdd vdd sg13_lv_pmos w=4u l=0.13u
 xmbias_n1 bias_en hold bias_s vss sg13_lv_nmos w=1u l=0.13u
 xmbias_n2 bias_s enb vss vss sg13_lv_nmos w=1u l=0.13u
 xmbias_p1 bias_en enb vdd vdd sg13_lv_pmos w=1u l=0.13u

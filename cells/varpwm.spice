@@ -3,7 +3,7 @@ xseq en clkc run hold bias_en vdd vss sequencer
 xbias ibias bias_en ib1 ib2 ib3 ib4 vdd vss bias
 xint1 inp inn outp outn int1p int1n ib1 hold vdd vss int1
 xint2 int1p int1n lfp lfn ib2 hold vdd vss int2
-xcarrier clkc tri tref ib3 bias_en vdd vss carrier
+xcarrier clkc tri tref ib3 bias_en hold vdd vss carrier
 xcore lfp lfn inp inn tri tref cmp ib4 vdd vss pwm_core
 xbridge cmp run outp outn vdd vss pvdd pvss bridge
 

@@ -11,13 +11,16 @@ Operation
 
 - EN low holds both legs low and turns every bias off. EN high starts the bias and the carrier at
   once, while the sequencer holds both legs low and resets both integrators for eight CLKC periods.
-  It then releases the bridge on a rising CLKC edge. The legs are complementary, so the receiver
+  In that time the carrier's mid-level servo runs without its filter, so the mid-level has settled
+  when the bridge is released on a rising CLKC edge. The legs are complementary, so the receiver
   sees a +-VDD square wave whose mean follows twice the input.
 - When EN falls, the bridge stops with both legs low on the next rising CLKC edge, and the bias
   and carrier are removed after it.
 - The legs switch in about 1 ns (0.55 ns to 1.15 ns over the corners). Each main gate turns on
   through an rppd resistor and off through a strong driver, and each switch is released by the
   other main gate alone, so a load current on a body diode can't stall the dead time.
+- PVDD and PVSS have two pads each, and the bridge holds 3 nF of PMOS decoupling behind 0.25 ohm,
+  so a 100 mA reversal moves the on-chip supply by less than 0.1 V.
 - The first integrator sums the input through Rin and the legs through Rf, so the loop regulates
   the leg voltages at the pins. The second integrator adds a zero for phase lead.
 - The carrier charge current is VDD/R_T, so the carrier amplitude and the integrators both scale as

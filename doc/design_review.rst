@@ -39,7 +39,7 @@ in ``signoff/pending``.
      - serious
      - Without decoupling the bridge current reversal rings the on-chip PVDD by +-0.46 V through
        1 nH.
-     - About 1 nF of damped MOS decoupling inside the bridge cell. Non-overlap logic on VDD.
+     - 3 nF of MOS decoupling behind 0.25 ohm inside the bridge cell, and two pads on each supply rail. Non-overlap logic on VDD.
      - Project rows ``supply_bounce_*`` from the ``efficiency`` and ``delay`` benches.
    * - R4
      - serious
@@ -111,7 +111,8 @@ in ``signoff/pending``.
        integrators wound up.
      - Sequencer cell: both legs low and the integrators reset for eight CLKC periods, release on a
        rising CLKC edge. int1 shorts its outputs and summing nodes differentially, int2 its outputs,
-       its zero nodes and R2.
+       its zero nodes and R2, through 16 um switches. The carrier's servo filter is bypassed in
+       hold, so the mid-level has settled at release.
      - ``sequencer`` bench (rows ``sequencer_*``) and the project row ``pop`` from ``idle``.
    * - R11
      - serious
@@ -122,7 +123,8 @@ in ``signoff/pending``.
    * - R12
      - serious
      - The two-window mean check can't pass on a tone.
-     - DC benches keep it. The tone bench fits the fundamental with harmonics 2 to 5 over each half
+     - DC benches keep it, and efficiency takes its windows 5 us later because the 10 mW step
+       settles with the loop's slowest pole. The tone bench fits the fundamental with harmonics 2 to 5 over each half
        of its 100 us period and compares the two amplitudes. Start-up checks each final window
        against twice the input.
      - ``tests/test_measure.py`` and ``tests/test_post.py`` (a settled tone passes, a growing one

@@ -36,7 +36,13 @@ Bridge
 - **Decoupling leakage of 45 uA at tt and 190 uA at ff_cold.** NMOS gate capacitors leak through
   thin oxide. PMOS capacitors, which leak about seven times less, replace them.
 - **0.106 V of supply bounce** for a 100 mA reversal with 1 nF and 0.6 ohm of damping (lumped
-  estimate). The decoupling is now 1.5 nF behind 0.5 ohm.
+  estimate). The decoupling became 1.5 nF behind 0.5 ohm.
+- **0.111 V of supply bounce at ff_cold** (delay bench at -90 % of full scale, 50 mA in the
+  receiver). Each edge reverses about 91 mA in the 1 nH supply loop, and 1.5 nF behind 0.5 ohm left
+  a dip of 0.110 V on the bridge bench at 82 % duty. There 3 nF gave 0.089 V, 0.25 ohm gave 0.099 V
+  and both together 0.066 V, so the decoupling is now 3 nF behind 0.25 ohm (0.25 mm2 of PMOS gate).
+  The bridge bench at 25 mA moved from 0.087 V to 0.051 V at ff_cold, and the idle own current rose
+  from 283 uA to 317 uA there.
 - **Legs switching in 0.15 ns** (``bridge``, tt, 0.04 ns to 0.13 ns 10 % to 90 %, 85 mV above the
   supply at idle). Strong final drivers switched the 3.4 mm and 1.2 mm switches as fast as they
   could. The turn-on of each main gate now runs through a switch and an rppd resistor (190 ohm
@@ -128,10 +134,58 @@ Start-up sequencer and integrator reset
   3 uV.
 - **Sequencer bench stops at a CLKC edge at crossed corners.** At ff, 1.32 V, -10 C with res and
   cap wcs, and later at fs, 1.08 V, 70 C, the block bench stopped with 'timestep too small' 0.3 ns
-  after a CLKC edge while the counter ran, at reltol 1e-4. The step after the edge moves the clock
-  gate and every transmission-gate latch of the counter at once, and the Newton iterate diverges
-  as in the bridge. The 1 pF pin capacitance cleared the first corner and not the second, so the
-  case stays open (``make crossed``).
+  after a CLKC edge while the counter ran, at reltol 1e-4. With 0.13 um channels the clock gate and
+  its inverter switched every counter latch within one timestep, and the Newton iterate diverged as
+  in the bridge. The 1 pF pin capacitance cleared the first corner and not the second. Both clock
+  stages now have 0.5 um channels. Over 45 perturbed runs of the crossed decks (temperature, supply,
+  CLKC phase and edge time) the stops fell from 4 to 0. Weak master feedback with a smaller clock
+  gate (89 devices) still stopped 3 times and failed to count at the cold slow-PMOS corners.
+- **Sequencer bench stops during the supply ramp** (ss, 1.08 V, -10 C, res and cap bcs, at 0.93 us).
+  Below threshold the counter and run flip-flop nodes float near mid-supply, and they all clear in
+  one timestep once the supply reaches about 0.5 V. PMOS gate capacitors to VDD on q0b, q1b and q2b
+  and an NMOS gate capacitor to VSS on run_master start each latch near its cleared state. Over 200
+  perturbed ramps (1 us to 4 us, every locked and crossed corner) the stops fell from 8 to 0. The
+  capacitors on the qb nodes alone left 1 stop in 90, and 0.5 um channels in the latch inverters 2.
+
+Release transient
+-----------------
+
+- **Loop not settled 20 us after EN.** Idle at tt and efficiency at ss_hot and ss_cold printed no
+  figure, because their two windows disagreed. A whole-circuit record with the inner nodes saved
+  (efficiency, ss_cold) showed two causes besides the loop's own tail.
+
+  ============================================================ ==================================
+  Change                                                       Result
+  ============================================================ ==================================
+  none                                                         in hold int1 at -128 mV and the
+                                                               loop filter at 218 mV (0.2 V input),
+                                                               1051 mV in the first period
+  reset switches 16 um, was 4 um (16.5 kohm to 1.7 kohm at     int1 -2 mV, filter 29 mV, 666 mV in
+  ss_cold)                                                     the first period
+  the same as transmission gates (8 um n, 16 um p)             filter 65 mV, 804 mV
+  carrier servo filter bypassed in hold                        carrier mid-level moves 10 mV after
+                                                               release (26 mV before), idle at tt
+                                                               settled (pop 5.2 mV), efficiency at
+                                                               ss_hot 87.4 %
+  servo filter and one more servo resistor bypassed            12 mV after release
+  idle and efficiency windows 5 us later (26 us to 36 us)      efficiency at ss_cold 88.2 %
+  ============================================================ ==================================
+
+  With 0.2 V of input in hold the input current flows through int1's summing-node switch, so its
+  resistance sets how far int1 sits off zero at release. The carrier's mid-level servo overshot by
+  25 mV and was still moving 8 us after release, which the loop followed as an offset. After both
+  fixes the load power at ss_cold still rose from 9.91 mW to 10.02 mW between the windows at 21 us
+  and 26 us, because the loop's slowest closed-loop pole lies near the zero of int2 (Rz C2 about
+  5 us at res and cap wcs). With mismatch the idle runs at tt start from -58 mV to -131 mV in the
+  first period after release (offsets of the comparator and the carrier), overshoot to +40 mV to
+  +59 mV and decay with about 2.2 us, so their offset windows still differed by 0.7 mV to 3 mV at
+  21 us and 26 us. Idle and efficiency therefore take their windows from 26 us.
+- **Pop over mismatch.** The largest ten-period mean after EN is 5.2 mV at tt without mismatch, and
+  7.3 mV to 31.6 mV over the first six mismatch samples, against 20 mV. The stronger reset switches
+  and the carrier fix did not lower the worst sample (31.6 mV before and after). It comes from the
+  loop's overshoot after release, and its size follows the comparator and carrier offsets that the
+  loop filter has to take up, so the next step is a smaller comparator offset or a hold that lets
+  the loop filter settle on them before the bridge is released.
 
 Whole circuit
 -------------

@@ -7,13 +7,14 @@ from varpwm.measure import MeasureError
 from records import (CARRIER_HZ, CLKC_FIRST, CLKT_HZ, VDD, aligned_legs, clock_pwl, constant, edge_pwl, frame_bits,
                      gates, natural_legs, pwm_legs, sample_pwl, write)
 
-# CLKC rises at 0.5 us + k us and EN at 1 us, so the self-check windows run from 21 us to 31 us.
+# CLKC rises at 0.5 us + k us and EN at 1 us. The self-check windows run from 26 us to 36 us in idle and
+# efficiency, and from 21 us in the other benches.
 
 
 # IDLE
 
 def idle_record(path, output, ivdd=-0.45e-3, ipvdd=-0.15e-3, clock=None):
-    stop = 31e-6
+    stop = 36e-6
     outp, outn = aligned_legs(stop, output)
     signals = [outp, outn, clock or clock_pwl(0.0, stop, CARRIER_HZ, CLKC_FIRST),
                constant(0.0, stop, ivdd), constant(0.0, stop, ipvdd)]
@@ -28,8 +29,13 @@ def test_idle_figures(tmp_path):
     assert figures["pop_mv"] == pytest.approx(3.0, abs=1e-4)
 
 
+def test_idle_windows_start_at_26_us(tmp_path):
+    idle_record(tmp_path, lambda n: 0.003 if n < 25 else 0.001)
+    assert post.idle(tmp_path, VDD)["offset_mv"] == pytest.approx(1.0, abs=1e-4)
+
+
 def test_idle_offset_that_still_moves_fails(tmp_path):
-    idle_record(tmp_path, lambda n: 0.003 if n < 26 else 0.004)
+    idle_record(tmp_path, lambda n: 0.003 if n < 31 else 0.004)
     with pytest.raises(MeasureError, match="offset not settled"):
         post.idle(tmp_path, VDD)
 
@@ -51,14 +57,14 @@ def test_idle_pop_takes_the_worst_run_in_both_orders(tmp_path, first, second):
 
 
 def test_idle_pop_covers_en_rise_to_the_end_of_settling_only(tmp_path):
-    # The periods from 0.5 us and from 20.5 us each straddle one end of the interval.
-    idle_record(tmp_path, lambda n: 0.1 if n in (0, 20) else 0.0)
+    # The periods from 0.5 us and from 25.5 us each straddle one end of the interval.
+    idle_record(tmp_path, lambda n: 0.1 if n in (0, 25) else 0.0)
     assert post.idle(tmp_path, VDD)["pop_mv"] == pytest.approx(0.0, abs=1e-3)
 
 
 def test_idle_pop_with_a_missing_carrier_edge_fails(tmp_path):
-    edges = [0.5e-6 + k * 1e-6 for k in range(31) if k != 6]
-    clock = edge_pwl(np.repeat(edges, 2) + np.tile([0.0, 0.5e-6], len(edges)), [VDD, 0.0] * len(edges), 0.0, 31e-6, 0.0)
+    edges = [0.5e-6 + k * 1e-6 for k in range(36) if k != 6]
+    clock = edge_pwl(np.repeat(edges, 2) + np.tile([0.0, 0.5e-6], len(edges)), [VDD, 0.0] * len(edges), 0.0, 36e-6, 0.0)
     idle_record(tmp_path, lambda n: 0.0, clock=clock)
     with pytest.raises(MeasureError, match="missing"):
         post.idle(tmp_path, VDD)
@@ -72,8 +78,8 @@ def test_idle_without_record_fails(tmp_path):
 # EFFICIENCY
 
 def efficiency_record(path, output, supply_w):
-    stop = 31e-6
-    outp, outn = aligned_legs(stop, lambda n: output)
+    stop = 36e-6
+    outp, outn = aligned_legs(stop, output if callable(output) else lambda n: output)
     ivdd = -1e-3
     ipvdd = -(supply_w - VDD * 1e-3) / VDD
     signals = [outp, outn, clock_pwl(0.0, stop, CARRIER_HZ, CLKC_FIRST), constant(0.0, stop, ivdd),
@@ -89,6 +95,18 @@ def test_efficiency_figures(tmp_path):
     assert figures["eta_pct"] == pytest.approx(80.0, abs=0.01)
     assert figures["supply_bounce_v"] == pytest.approx(0.02, abs=1e-6)
     assert figures["device_stress_v"] == pytest.approx(VDD + 0.02, abs=1e-6)
+
+
+def test_efficiency_windows_start_at_26_us(tmp_path):
+    # The periods before 25.5 us carry 3/4 of the output, so only the later windows give 10 mW.
+    efficiency_record(tmp_path, lambda n: 0.3 if n < 25 else 0.4, 12.5e-3)
+    assert post.efficiency(tmp_path, VDD)["load_mw"] == pytest.approx(10.0, abs=1e-3)
+
+
+def test_efficiency_load_power_still_moving_fails(tmp_path):
+    efficiency_record(tmp_path, lambda n: 0.4 if n < 31 else 0.41, 12.5e-3)
+    with pytest.raises(MeasureError, match="load power not settled"):
+        post.efficiency(tmp_path, VDD)
 
 
 def test_efficiency_off_its_load_power_fails(tmp_path):

@@ -12,6 +12,7 @@ from .measure import FULL_SCALE_V, GAIN, MeasureError
 ENABLE = 1e-6                      # EN rise in every bench but startup
 SETTLE = 20e-6                     # after EN, before any window
 MEASURE = ENABLE + SETTLE
+DC_MEASURE = MEASURE + 5e-6        # idle and efficiency, whose release transient decays with the loop's slowest pole
 WINDOW = 5e-6                      # the two self-check windows
 POP_PERIODS = 10
 CARRIER_WEIGHT = 9 / 20            # pwm_sum units on the carrier, of 20 a side
@@ -58,12 +59,12 @@ def idle(folder, vdd):
     record = measure.read_wrdata(folder / "idle.txt", ["outp", "outn", "clkc", "ivdd", "ipvdd"])
     t, output = difference(record, "outp", "outn")
     supply = t, -(record["ivdd"][1] + record["ipvdd"][1])
-    windows_agree(record, vdd, (t, output), 0.5e-3, "offset")
-    windows_agree(record, vdd, supply, 0.12e-3, "supply current")
-    edges = period_edges(record, vdd, MEASURE, MEASURE + 2 * WINDOW)
+    windows_agree(record, vdd, (t, output), 0.5e-3, "offset", DC_MEASURE)
+    windows_agree(record, vdd, supply, 0.12e-3, "supply current", DC_MEASURE)
+    edges = period_edges(record, vdd, DC_MEASURE, DC_MEASURE + 2 * WINDOW)
     return {"supply_ma": measure.window_mean(*supply, edges[0], edges[-1]) * 1e3,
             "offset_mv": abs(measure.window_mean(t, output, edges[0], edges[-1])) * 1e3,
-            "pop_mv": pop_mv(record, vdd, ENABLE, MEASURE)}
+            "pop_mv": pop_mv(record, vdd, ENABLE, DC_MEASURE)}
 
 
 # EFFICIENCY
@@ -74,10 +75,10 @@ def efficiency(folder, vdd):
     pvdd = float(os.environ.get("SIGNOFF_PVDD", vdd))
     load = t, output * record["iload"][1]
     supply = t, -(vdd * record["ivdd"][1] + pvdd * record["ipvdd"][1])
-    load_w = windows_agree(record, vdd, load, 0.1e-3, "load power")
-    supply_w = windows_agree(record, vdd, supply, 0.1e-3, "supply power")
+    load_w = windows_agree(record, vdd, load, 0.1e-3, "load power", DC_MEASURE)
+    supply_w = windows_agree(record, vdd, supply, 0.1e-3, "supply power", DC_MEASURE)
     measure.settled(100 * load_w[0] / supply_w[0], 100 * load_w[1] / supply_w[1], 7.8, "efficiency")
-    edges = period_edges(record, vdd, MEASURE, MEASURE + 2 * WINDOW)
+    edges = period_edges(record, vdd, DC_MEASURE, DC_MEASURE + 2 * WINDOW)
     load_mw = measure.window_mean(*load, edges[0], edges[-1]) * 1e3
     if abs(load_mw - 10) > 0.3:
         raise MeasureError(f"the load takes {load_mw:.3f} mW, not 10 +- 0.3 mW")

@@ -29,9 +29,9 @@ next rising CLKC edge and only then removes the bias.
 |---|---|---|
 | int1 | cells/int1.spice | two-stage Miller OTA with continuous-time CMFB, Rin = 40 kohm, Rf = 80 kohm, C1 = 20 pF, clamps, reset switches |
 | int2 | cells/int2.spice | same topology, R2 = 400 kohm, C2 = 24 pF with Rz = 200 kohm, clamps, reset switches |
-| carrier | cells/carrier.spice | VDD/R_T charge current into a cap_cmim integrator, mid-level servo, tref buffer |
+| carrier | cells/carrier.spice | VDD/R_T charge current into a cap_cmim integrator, mid-level servo with its filter bypassed in hold, tref buffer |
 | pwm_core | cells/pwm_core.spice | pwm_sum (20 rppd units a side) and pwm_cmp (two-stage comparator) |
-| bridge | cells/bridge.spice | one leg cell used twice: non-overlap logic on VDD, drivers with resistor-set turn-on for about 1 ns edges, switches, catch devices with interlocked gates; 1.5 nF damped decoupling |
+| bridge | cells/bridge.spice | one leg cell used twice: non-overlap logic on VDD, drivers with resistor-set turn-on for about 1 ns edges, switches, catch devices with interlocked gates; 3 nF damped decoupling |
 | sequencer | cells/sequencer.spice | three-bit CLKC counter, run flip-flop, clock gate; run, hold and bias_en |
 | bias | cells/bias.spice | IBIAS mirror bank, EN gating |
 | varpwm | cells/varpwm.spice | top netlist with estimated wire loads |
