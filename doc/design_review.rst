@@ -75,8 +75,8 @@ in ``signoff/pending``.
        leg to cross mid-swing stalls: the NMOS body diode holds OUTP below ground and only the
        incoming PMOS can lift it, so the edge waits about 0.35 us for the load current to decay.
      - Each main switch is released by the other main gate alone, never by the leg voltage.
-     - Project row ``dead_time`` from the ``bridge`` bench at 25 mA (0.23 ns to 0.50 ns over the
-       corners). The whole-circuit efficiency run does not run yet.
+     - Project row ``dead_time`` from the ``bridge`` bench at 25 mA, and the whole-circuit
+       ``efficiency`` run at every corner.
    * - D2
      - serious
      - Start-up and recovery were measured against the record's own final value, so an output
@@ -92,8 +92,8 @@ in ``signoff/pending``.
        with +-90 % input an off device sees 1.8 V to 2.1 V against the 1.65 V limit.
      - Catch sections on each leg turn on as the outgoing main gate passes its threshold and hold
        the leg near the rail through the dead time.
-     - Project rows ``device_stress_*``. The ``bridge`` bench gives 1.32 V to 1.44 V at 25 mA; the
-       ``delay`` bench at +-90 % input does not run yet.
+     - Project rows ``device_stress_*`` from the ``bridge``, ``efficiency`` and ``delay`` benches,
+       the last at +-90 % input.
    * - R9
      - serious
      - The legs switched in 0.15 ns and overshot the rails by 85 mV and 137 mV at idle. Separately,
