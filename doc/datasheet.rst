@@ -33,36 +33,39 @@ Figures
 -------
 
 Every figure below comes from the schematic with the kit's corner models, from ``signoff run
-signoff/varpwm.toml``. No figure comes from the model or from an extracted layout yet. The
-edge-delay spread is taken on the schematic of pwm_core, which is not drawn yet.
+signoff/varpwm.toml`` in the CI run on commit 6d93a4a. No figure comes from the model or from an
+extracted layout yet. The edge-delay spread is taken on the schematic of pwm_core, which is not
+drawn yet.
 
 =============================== ================== ========= ========= ========= =========
 Figure                          Limit              tt        ss_hot    ss_cold   ff_cold
 =============================== ================== ========= ========= ========= =========
 Input noise, 20 Hz-20 kHz       at most 12 uVrms   9.32      10.77     8.98      8.12
-int1 phase margin, dm / cm      55 / 45 deg        90 / 71   92 / 73   101 / 78  86 / 68
-int2 phase margin, dm / cm      55 / 45 deg        86 / 78   88 / 80   90 / 84   82 / 77
-Carrier start-up                at most 20 us      5         7         9         4
+int1 phase margin, dm / cm      55 / 45 deg        90 / 71   92 / 73   100 / 77  86 / 68
+int2 phase margin, dm / cm      55 / 45 deg        85 / 78   87 / 80   90 / 84   82 / 77
+Carrier start-up                at most 20 us      9         9         9         9
 Carrier servo overshoot         at most 25 %       9.9       9.9       10.0      10.2
 Comparator delay                at most 5 ns       4.08      4.20      4.64      4.34
-Bridge dead time (25 mA)        at most 3 ns       1.63      2.01      1.96      1.45
-Bridge edge, 10 % to 90 %       0.5 ns to 2 ns     0.57-1.00 0.64-1.11 0.62-1.15 0.55-0.72
-Bridge supply bounce            at most 0.1 V      0.057     0.039     0.036     0.087
-Bridge device stress            at most 1.65 V     1.34      1.42      1.47      1.44
+Bridge dead time (25 mA)        at most 3 ns       1.61      2.00      1.95      1.43
+Bridge edge, 10 % to 90 %       0.5 ns to 2 ns     0.57-1.00 0.63-1.11 0.62-1.15 0.54-0.70
+Bridge supply bounce            at most 0.1 V      0.034     0.025     0.025     0.051
+Bridge device stress            at most 1.65 V     1.35      1.42      1.47      1.44
 Release after EN                8 CLKC periods     8         8         8         8
 Edge-delay spread               at most 2 ns       0.22      0.14      0.17      0.28
-Device stress, +-90 % input     at most 1.65 V     1.45      1.59      1.63      1.52
-Supply bounce, +-90 % input     at most 0.1 V      0.084     0.070     0.068     0.111
-Efficiency at 10 mW             at least 78 %      88.4      no figure no figure 87.7
+Device stress, +-90 % input     at most 1.65 V     1.46      1.58      1.63      1.52
+Supply bounce, +-90 % input     at most 0.1 V      0.053     0.047     0.046     0.067
+Efficiency at 10 mW             at least 78 %      88.3      87.4      88.3      87.4
+Idle supply current             at most 1.2 mA     0.722
+Output offset, ten samples      at most 5 mV       0.01-1.25
+Pop, ten samples                at most 20 mV      6.5-31.6
 =============================== ================== ========= ========= ========= =========
 
-The supply bounce at ff_cold with +-90 % input misses its limit. The efficiency runs at ss_hot and
-ss_cold, and every idle run, print no figure, because the loop has not settled within 20 us of EN:
-the release after eight periods leaves a first-period duty error from the comparator offset, up
-to 108 mV of output, and the loop removes it with a tail of about 3.5 us. Read from the idle
-records at tt, the supply current is 0.70 mA to 0.72 mA (limit 1.2 mA) and the offset over the
-last 3 us lies within +-1.3 mV (limit 5 mV). The largest ten-period mean after EN reaches 31.6 mV
-in one of the ten mismatch samples, against 20 mV.
+The carrier start-up includes the eight periods of hold. Idle and efficiency are measured 25 us
+after EN, because the release transient decays with the loop's slowest pole, about 2.2 us at tt
+and 5 us at ss_cold as read from the records. The pop, the largest ten-period mean of the output after EN with zero input,
+misses its limit in four of the ten mismatch samples. After release the loop filter has to take
+up the offsets of the comparator and the carrier, and the loop overshoots while it does. Without
+mismatch the pop is 5.2 mV.
 
 The test count, DC transfer, tone THD, start-up and recovery are not measured in CI, because the
 whole-circuit transient costs about 25 s to 45 s of CPU a simulated microsecond. THD+N and the

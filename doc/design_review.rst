@@ -139,7 +139,8 @@ in ``signoff/pending``.
      - moderate
      - The bridge current reverses through both PVDD and PVSS wires, and the bounce after an
        overload was not checked.
-     - Two pads each for PVDD and PVSS in the board model. Bounce and stress rows over the overload.
+     - Two pads each for PVDD and PVSS in the board model, and 3 nF of decoupling behind 0.25 ohm.
+       Bounce and stress rows over the overload.
      - Project rows ``supply_bounce_overload`` and ``device_stress_overload`` from ``startup``.
    * - R15
      - moderate

@@ -54,39 +54,44 @@ next rising CLKC edge and only then removes the bias.
 ## Results
 
 All figures are on the schematic with the kit's corner models, from `signoff run
-signoff/varpwm.toml` (the same figures from `signoff sim` of the bench named). None comes from the
-model or from an extracted layout.
+signoff/varpwm.toml` in the CI run on commit 6d93a4a (63 minutes of wall time and 480 CPU minutes
+on eight cores, SIGNOFF OPEN with 25 of 45 spec items passed). None comes from the model or from an
+extracted layout.
 
 | Row | Bench | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
 | noise (uVrms) | noise | at most 12 | 9.32 | 10.77 | 8.98 | 8.12 |
-| int1_dm_pm (deg) | int1_loop | at least 55 | 90.1 | 92.0 | 100.5 | 86.3 |
-| int1_cm_pm (deg) | int1_loop | at least 45 | 71.0 | 72.8 | 77.5 | 68.1 |
-| int2_dm_pm (deg) | int2_loop | at least 55 | 85.7 | 88.0 | 90.4 | 82.3 |
-| int2_cm_pm (deg) | int2_loop | at least 45 | 78.5 | 79.7 | 83.8 | 76.6 |
+| int1_dm_pm (deg) | int1_loop | at least 55 | 90.0 | 91.8 | 100.3 | 86.2 |
+| int1_cm_pm (deg) | int1_loop | at least 45 | 70.9 | 72.7 | 77.5 | 68.0 |
+| int2_dm_pm (deg) | int2_loop | at least 55 | 85.0 | 87.4 | 89.7 | 81.6 |
+| int2_cm_pm (deg) | int2_loop | at least 45 | 78.4 | 79.6 | 83.8 | 76.5 |
 | carrier_overshoot (%) | carrier | at most 25 | 9.9 | 9.9 | 10.0 | 10.2 |
-| carrier_startup (us) | carrier | at most 20 | 5 | 7 | 9 | 4 |
+| carrier_startup (us) | carrier | at most 20 | 9 | 9 | 9 | 9 |
 | comparator_delay (ns, project) | pwm_cmp | at most 5 | 4.08 | 4.20 | 4.64 | 4.34 |
-| dead_time (ns, project) | bridge | at most 3 | 1.63 | 2.01 | 1.96 | 1.45 |
-| supply_bounce_bridge (V, project) | bridge | at most 0.1 | 0.057 | 0.039 | 0.036 | 0.087 |
-| device_stress_bridge (V, project) | bridge | at most 1.65 | 1.34 | 1.42 | 1.47 | 1.44 |
-| edge_time_max (ns, project) | bridge | at most 2 | 1.00 | 1.11 | 1.15 | 0.72 |
-| edge_time_min (ns, project) | bridge | at least 0.5 | 0.57 | 0.64 | 0.62 | 0.55 |
+| dead_time (ns, project) | bridge | at most 3 | 1.61 | 2.00 | 1.95 | 1.43 |
+| supply_bounce_bridge (V, project) | bridge | at most 0.1 | 0.034 | 0.025 | 0.025 | 0.051 |
+| device_stress_bridge (V, project) | bridge | at most 1.65 | 1.35 | 1.42 | 1.47 | 1.44 |
+| edge_time_max (ns, project) | bridge | at most 2 | 1.00 | 1.11 | 1.15 | 0.70 |
+| edge_time_min (ns, project) | bridge | at least 0.5 | 0.57 | 0.63 | 0.62 | 0.54 |
 | sequencer_release (periods, project) | sequencer | exactly 8 | 8 | 8 | 8 | 8 |
-| sequencer_stop (ns, project) | sequencer | at most 1000 | 900.5 | 900.7 | 900.8 | 900.3 |
+| sequencer_stop (ns, project) | sequencer | at most 1000 | 900.6 | 900.9 | 900.8 | 900.4 |
 | edge_delay_spread (ns) | delay | at most 2 (stretch 0.5) | 0.22 | 0.14 | 0.17 | 0.28 |
-| device_stress_delay (V, project) | delay | at most 1.65 | 1.45 | 1.59 | 1.63 | 1.52 |
-| supply_bounce_delay (V, project) | delay | at most 0.1 | 0.084 | 0.070 | 0.068 | **0.111** |
-| efficiency (%) | efficiency | at least 78 | 88.4 | no figure | no figure | 87.7 |
+| device_stress_delay (V, project) | delay | at most 1.65 | 1.46 | 1.58 | 1.63 | 1.52 |
+| supply_bounce_delay (V, project) | delay | at most 0.1 | 0.053 | 0.047 | 0.046 | 0.067 |
+| efficiency (%) | efficiency | at least 78 | 88.3 | 87.4 | 88.3 | 87.4 |
+| supply_bounce_efficiency (V, project) | efficiency | at most 0.1 | 0.035 | 0.026 | 0.025 | 0.051 |
+| device_stress_efficiency (V, project) | efficiency | at most 1.65 | 1.35 | 1.42 | 1.48 | 1.44 |
+| idle_current (mA) | idle | at most 1.2 | 0.722 | | | |
+| offset (mV), ten samples at tt | idle | at most 5 | 0.01 to 1.25 | | | |
+| pop (mV, project), ten samples at tt | idle | at most 20 | **6.5 to 31.6** | | | |
 
-The edge-delay spread is taken on the schematic of pwm_core, which is not drawn yet. The
-efficiency runs at ss_hot and ss_cold print no figure, because the load power still moves by more
-than the 0.1 mW that the self-check allows between 21 us and 31 us. For the same reason the idle
-runs print no idle current, offset or pop: the release after eight carrier periods leaves a
-first-period error of up to 108 mV and a loop tail of about 3.5 us, which is not settled 20 us
-after EN. One of the ten mismatch samples settled and gave 0.72 mA, 0.77 mV of offset and a pop of
-9.3 mV. Read from the other idle records, the supply current is 0.70 mA to 0.72 mA and the largest
-ten-period mean is 8 mV to 31.6 mV.
+The edge-delay spread is taken on the schematic of pwm_core, which is not drawn yet. The carrier
+start-up includes the eight periods of hold, in which the servo runs without its filter. Idle and
+efficiency take their two 5 us windows 25 us after EN, because the release transient decays with the
+loop's slowest pole (about 2.2 us at tt and 5 us at ss_cold, read from the records). The pop misses
+its limit in four of the ten mismatch samples: after release the loop filter has to take up the
+offsets of the comparator and the carrier, and the loop overshoots while it does. Without mismatch
+it is 5.2 mV.
 
 The count, tone and startup benches exist but are cut at one minute in CI, because at about 25 s
 to 45 s of CPU a simulated microsecond they would need about 40, 55 and 45 minutes a run. Every
