@@ -86,7 +86,7 @@ xlegp ina en outp gate_hp gate_lp gate_chp gate_clp vdd vss pvdd pvss bridge_leg
 xlegn inb en outn gate_hn gate_ln gate_chn gate_cln vdd vss pvdd pvss bridge_leg
 
 * PVDD DECOUPLING
-* PMOS capacitors are used because NMOS gate would leak about 190 uA a nanofarad at ff_cold.
+* PMOS capacitors are used because NMOS gate would leak about 130 uA a nanofarad at ff_cold.
 * With two pads on each rail the supply loop is about 1 nH. A 100 mA reversal at ff_cold bounced
 * the rails by 0.110 V with 1.5 nF behind 0.5 ohm, 0.089 V with 3 nF, 0.099 V with 0.25 ohm and
 * 0.066 V with both (bridge bench at 82 % duty). Twenty sections of 150 pF behind 5 ohm each are
