@@ -29,6 +29,25 @@ Operation
   out on TWORD, one bit per CLKT cycle: start 1, OUTP high count, OUTN high count, even parity,
   stop 1. A frame in progress finishes before TEST low resets the counter.
 
+Ports
+-----
+
+=========== ========= ============================================ =====================================
+Port        Direction Level                                        Use
+=========== ========= ============================================ =====================================
+INP, INN    in        common mode VDD/2, 0.45 V peak differential  audio input
+IBIAS       in        10 uA into the pin                           bias current
+CLKC        in        1 MHz, 0 to VDD                              carrier clock
+EN          in        0 to VDD                                     enable, low holds both legs low and
+                                                                   every bias off
+OUTP, OUTN  out       0 to VDD                                     bridge legs
+VDD, VSS    supply    1.08 V to 1.32 V                             analog blocks, comparator,
+                                                                   non-overlap logic, test counter
+PVDD, PVSS  supply    same as VDD, two pads each                   drivers and H-bridge
+CLKT, TEST  in        32.768 MHz, 0 to VDD                         test counter clock and test mode
+TWORD       out       0 to VDD                                     serial test word, 27-bit frames
+=========== ========= ============================================ =====================================
+
 Figures
 -------
 
@@ -67,7 +86,71 @@ misses its limit in four of the ten mismatch samples. After release the loop fil
 up the offsets of the comparator and the carrier, and the loop overshoots while it does. Without
 mismatch the pop is 5.2 mV.
 
+Efficiency against load power comes from four whole-circuit runs at tt with 0.05 V to 0.3 V of DC
+input (``make curves``, schematic). The load power includes the carrier ripple in the receiver,
+which is why the lowest point carries 0.86 mW for 0.1 V of output.
+
+============================ ======= ======= ======= =======
+DC input (V, differential)   0.05    0.1     0.2     0.3
+Load power (mW)              0.86    2.71    10.1    22.4
+Efficiency (%)               56.5    77.3    88.3    90.9
+============================ ======= ======= ======= =======
+
+.. image:: efficiency_tt.png
+
 The test count, DC transfer, tone THD, start-up and recovery are not measured in CI, because the
-whole-circuit transient costs about 25 s to 45 s of CPU a simulated microsecond. THD+N and the
-loop phase margin from the model are not available because the model is not built yet. The
-crossed corners of the block benches are in the crossed-corner note.
+whole-circuit transient costs about 25 s to 45 s of CPU a simulated microsecond. The crossed
+corners of the block benches are in the crossed-corner note.
+
+From the model
+~~~~~~~~~~~~~~
+
+These figures come from the real-number model of the loop, whose coefficients the ``model`` bench
+measures at each corner with block benches on the schematic (``make model`` at each corner on the
+sources of this commit). THD+N is taken at 1 kHz and -3 dBFS from 20 Hz to 20 kHz, with the input noise
+of int1's .noise run as seeded samples.
+
+=============================== ================== ========= ========= ========= =========
+Figure                          Limit              tt        ss_hot    ss_cold   ff_cold
+=============================== ================== ========= ========= ========= =========
+THD+N                           at most -70 dB     -87.4     -85.1     -87.0     -88.9
+THD alone                                          -96.6     -90.3     -92.8     -102.4
+Input noise in the record       uVrms              8.97      10.42     8.65      7.83
+Gain, output over input                            1.995     1.995     1.995     1.994
+Loop phase margin               at least 45 deg    68.7      70.7      71.3      65.9
+Unity-gain frequency            kHz                97.7      95.4      95.2      99.9
+=============================== ================== ========= ========= ========= =========
+
+The model's THD+N is set by the input noise down to about -3 dBFS. Against frequency it rises
+above 2 kHz, where the loop gain falls and the third harmonic grows, to -67.4 dB at 6 kHz and
+-3 dBFS, and drops back to the noise once the third harmonic leaves the band above 6.7 kHz
+(``make curves``, model with the tt coefficients).
+
+.. image:: thd_n_tt.png
+
+The agree bench compares the model with the whole transistor circuit on a 10 kHz tone at
+-6 dBFS. It runs 74 us of the whole circuit, which CI can't hold, so CI cuts it and its row
+stands in the pending list.
+
+Test counter
+~~~~~~~~~~~~
+
+From ``make logic`` and ``make flow`` on the sources of this commit. The logic bench and the reset test run the RTL in Icarus,
+and the flow takes the counter through the kit's stock OpenROAD flow and times the routed design
+with the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries, each with a 5 % derate.
+
+=============================== ================== =========
+Figure                          Limit              Value
+=============================== ================== =========
+Counter bench failures          0                  0
+Unknown outputs after reset     0                  0
+Setup slack, slow               at least 0 ns      4.875
+Hold slack, slow                at least 0 ns      0.397
+Setup slack, fast               at least 0 ns      5.500
+Hold slack, fast                at least 0 ns      0.137
+Detailed-route violations       0                  0
+=============================== ================== =========
+
+The routed counter has 585 cells (104 flip-flops) on a core of 143 um by 140 um, as the flow
+reported when it was set up. CI runs no DRC on its GDS. One run of the kit's minimal KLayout deck
+outside CI found 14 errors, all of them whole-die density rules, because no metal fill is added.

@@ -34,7 +34,8 @@ in ``signoff/pending``.
      - A carrier set by IBIAS and cap_cmim moves the loop's unity-gain frequency by 1.49 over
        corners, so recovery at ss takes 23 us against 20 us.
      - Carrier charge current VDD/R_T from an rppd R_T. Clamps on both integrators.
-     - ``startup`` bench at every corner. The model's print of fu is not built yet.
+     - ``startup`` bench at every corner, and the unity-gain frequency that the ``model`` bench
+       prints at every corner (95 kHz to 100 kHz).
    * - R3
      - serious
      - Without decoupling the bridge current reversal rings the on-chip PVDD by +-0.46 V through
@@ -63,7 +64,8 @@ in ``signoff/pending``.
      - TEST falling mid-frame used to cut the frame into a valid-looking word.
      - 27-bit frame with start, parity and stop bits. A frame in progress finishes before TEST low
        acts, and reset is released synchronously to CLKT.
-     - ``tests/test_measure.py`` (a cut frame must fail). The logic bench is not built yet.
+     - ``tests/test_measure.py`` (a cut frame must fail), and the ``logic`` bench, whose
+       counter bench drops TEST at each of the 27 bit positions of a frame.
    * - R8
      - moderate
      - The CPU estimate left out the test clock's edges and the fault reruns.

@@ -284,3 +284,21 @@ Whole circuit
   each CLKC edge and 200 at the 5 ns largest step in between. That is about 25 s of CPU a
   microsecond against the 4 s aimed at. Slowing the legs to about 1 ns did not lower the bridge
   bench's cost (198 s before, 164 s to 189 s after), and lumping the decoupling saved 2 %.
+
+Loop model and test counter
+---------------------------
+
+- **Phase margin from the ripple slope.** The first linearised loop added the loop filter's ripple
+  slope to the carrier's in the PWM gain, which put the loop gain 13 % below what a sine injected
+  into the time-domain model gave. The PWM gain now comes from how the ripple at the two crossings
+  moves with duty. With that, the injected loop gain agreed within 0.01 % in magnitude and 0.4
+  degrees in phase from 30 kHz to 200 kHz on the nominal coefficients, except 1.1 % and 2.4 degrees
+  at 133 kHz. The injection ran on a scratch copy of the model and is not part of the project.
+- **Fundamental fitted over a quarter period.** The agree bench fits each half of its 52 carrier
+  periods, a quarter of the 10 kHz period, to check that the tone has settled. With the fundamental
+  and four harmonics the fit was ill-conditioned, and the two halves of a settled model record
+  differed by 1.2 dB. With two harmonics they agree within 0.004 dB.
+- **Routing tracks.** The stock ihp-sg13g2 platform lays Metal1 tracks at 0.48 um and Metal2 at
+  0.42 um, against the technology's 0.42 um horizontal and 0.48 um vertical pitch, so the router
+  saw 387 of 576 cells as unique and took 354 s. The flow now sets its own tracks (flow/tracks.tcl),
+  which gave 52 unique cells and 108 s.

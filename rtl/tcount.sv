@@ -16,6 +16,7 @@ module tcount #(
 );
 
   localparam int FRAME_BITS = 2 * COUNT_BITS + 3;
+  localparam int PERIOD_BITS = $clog2(WINDOW + 1);
 
   // SYNCHRONISERS
   logic [1:0] test_sync, outp_sync, outn_sync;
@@ -45,11 +46,11 @@ module tcount #(
 
   // WINDOW
   logic active;
-  logic [6:0] periods;
+  logic [PERIOD_BITS-1:0] periods;
   logic [COUNT_BITS-1:0] count_p, count_n;
 
-  wire [6:0] periods_next = periods + 7'd1;
-  wire window_end = active && clkc_rise && periods_next == 7'd64;
+  wire [PERIOD_BITS-1:0] periods_next = periods + 1'b1;
+  wire window_end = active && clkc_rise && periods_next == PERIOD_BITS'(WINDOW);
 
   always_ff @(posedge clkt) begin
     if (reset) begin

@@ -1,0 +1,75 @@
+"""Fundamental of a 10 kHz, -6 dBFS tone on the whole transistor circuit against the loop model at the same corner."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import coefficients, measure, model
+from .post import MEASURE, TONE_HZ, difference, period_edges
+from .speed import body
+
+LEVEL_DBFS = -6
+PERIODS = 52                       # carrier periods fitted after settling, as two halves that must agree
+MODEL_SETTLE = 0.2e-3
+LIMIT_DB = 0.3                     # model_agreement row
+HARMONICS = 3                      # more are ill-conditioned over a quarter of the tone period
+NAMES = ["outp", "outn", "clkc", "inp", "inn"]
+
+
+def fundamental(t, output, edges):
+    """Fundamental over PERIODS carrier periods, once its two halves agree within a tenth of the row's limit."""
+    if len(edges) < PERIODS + 1:
+        raise measure.MeasureError(f"{len(edges) - 1} carrier periods to fit, not {PERIODS}")
+    edges = edges[:PERIODS + 1]
+    middle = PERIODS // 2
+    halves = [measure.fit_tone(t, output, TONE_HZ, part, HARMONICS).amplitude
+              for part in (edges[:middle + 1], edges[middle:])]
+    if abs(20 * np.log10(halves[0] / halves[1])) > 0.1 * LIMIT_DB:
+        raise measure.MeasureError(f"the fundamental moved from {halves[0]:.5g} V to {halves[1]:.5g} V between the halves")
+    return measure.fit_tone(t, output, TONE_HZ, edges, HARMONICS).amplitude
+
+
+def transistor_fundamental(folder, vdd):
+    record = measure.read_wrdata(folder / "agree.txt", NAMES)
+    t, output = difference(record, "outp", "outn")
+    return fundamental(t, output, period_edges(record, vdd, MEASURE, np.inf))
+
+
+def model_fundamental(values, folder):
+    record = model.run(values, folder, tone_hz=TONE_HZ, level_dbfs=LEVEL_DBFS, settle_s=MODEL_SETTLE,
+                       measure_s=1 / TONE_HZ, noise=False)
+    edges = record.period_edges
+    return fundamental(record.time, record.output, edges[edges >= record.start * record.step_s])
+
+
+def main():
+    root = Path.cwd()
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    top = (root / "cells" / "varpwm.spice").read_text()
+
+    deck = folder / "agree.sp"
+    deck.write_text(f"* agree\n{header}\n.include {netlist}\n{top}\n{body('agree', root)}\n.end\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    (folder / "agree.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        sys.exit(f"agree: ngspice failed, see {folder / 'agree.log'}")
+
+    try:
+        transistors = transistor_fundamental(folder, vdd)
+        values = coefficients.measure(folder / "blocks")
+        loop = model_fundamental(values, folder / "model")
+    except (measure.MeasureError, coefficients.CoefficientError, model.ModelError) as error:
+        sys.exit(f"agree: {error}")
+    print(f"transistor_fundamental_v = {transistors:.6g}")
+    print(f"model_fundamental_v = {loop:.6g}")
+    print(f"fundamental_error_db = {abs(20 * np.log10(loop / transistors)):.4g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -51,6 +51,57 @@ next rising CLKC edge and only then removes the bias.
 | CLKT, TEST | in | 32.768 MHz, 0 to VDD | test counter clock and test mode |
 | TWORD | out | 0 to VDD | serial test word: start 1, OUTP count, OUTN count (12 bits each, MSB first), even parity, stop 1 |
 
+## Loop model
+
+THD+N and the loop's phase margin come from a real-number SystemVerilog model of the loop in
+model/, one module a block, built with Verilator. The model bench (`varpwm/model.py`) first runs
+short block benches on the cells at the corner (`varpwm/coefficients.py`) and takes these
+coefficients from them:
+
+| Coefficient | Block bench |
+|---|---|
+| Rin, Rf of int1 | operating point with 10 mV of input |
+| time constants, OTA gain and bandwidth of int1 and int2 | .ac of each integrator in its network, fitted from 20 Hz to 2 MHz to a one-pole OTA |
+| C2 | .ac of the kit's cap_cmim of its size |
+| clamp levels | operating point driven 0.2 V past full scale |
+| summing weights | DC steps on pwm_sum |
+| carrier amplitude and mid-level | 16 us transient of the carrier with pwm_core as load |
+| comparator delay table | rising and falling delay at 0.3, 0.45 and 0.6 mV/ns and three common modes |
+| dead time, switch resistance, edge time | 4 us transient of the bridge at 25 mA |
+| input noise density | .noise of int1 with its network |
+
+The model then runs a 1 kHz tone at -3 dBFS for 21 ms, with input noise as seeded samples shaped
+to the .noise density, and takes THD+N from 20 Hz to 20 kHz over the last 20 ms. The phase margin
+and unity-gain frequency come from the linearised loop with the same coefficients: PWM gain from
+the carrier and the loop filter ripple at the crossings, the comparator delay and dead time as a
+delay, and both integrators with finite gain and bandwidth.
+
+The agree bench runs the whole transistor circuit on a 10 kHz tone at -6 dBFS and fits the
+fundamental over 52 carrier periods from 21 us (two halves that must agree within 0.03 dB), runs
+the model on the same tone with the coefficients of the same corner, and prints the difference.
+
+## Test counter
+
+`rtl/tcount.sv` is checked three ways, each in CI:
+
+| Check | Run | Figure |
+|---|---|---|
+| self-checking bench | `rtl/tcount_tb.sv` in Icarus, 4.3 ms: legs of known and unequal duty, TEST rising between carrier edges and falling at each of the 27 bit positions of a frame; every frame decoded and compared with the bench's own count | logic.failures |
+| reset test | `rtl/tcount_reset_tb.sv` in Icarus: registers start unknown, any x or z on TWORD after the drain time counts | logic.unknown_outputs |
+| flow | `varpwm/flow.py`: the kit's stock OpenROAD flow (flow/config.mk), then OpenSTA on the routed design with the slow and the fast Liberty alone, each with a 5 % derate | flow slacks, route_violations |
+
+## Planted faults
+
+Each fault is a patch in tests/faults/ that signoff applies to a copy of the project.
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| C2 of int2 wired to the summing nodes, so Rz is bypassed | int2_zero_bypassed.patch | loop_pm |
+| int1 input pair at minimum length | int1_short_pair.patch | noise |
+| window closed after 63 carrier periods | window_63.patch | logic_bench |
+
+The layout fault (one summing resistor unit left out) waits for the drawn pwm_core.
+
 ## Results
 
 All figures are on the schematic with the kit's corner models, from `signoff run
