@@ -294,10 +294,16 @@ Loop model and test counter
   moves with duty. With that, the injected loop gain agreed within 0.01 % in magnitude and 0.4
   degrees in phase from 30 kHz to 200 kHz on the nominal coefficients, except 1.1 % and 2.4 degrees
   at 133 kHz. The injection ran on a scratch copy of the model and is not part of the project.
-- **Fundamental fitted over a quarter period.** The agree bench fits each half of its 52 carrier
-  periods, a quarter of the 10 kHz period, to check that the tone has settled. With the fundamental
-  and four harmonics the fit was ill-conditioned, and the two halves of a settled model record
-  differed by 1.2 dB. With two harmonics they agree within 0.004 dB.
+- **Fundamental fitted over a quarter period.** The agree bench checks that the tone has settled by
+  fitting each half of its 52 carrier periods, a quarter of the 10 kHz period each. Fitted freely
+  (offset, phase and harmonics), the halves were ill-conditioned. With four harmonics the halves
+  of a settled model record differed by 1.2 dB, and with two harmonics those of the transistor
+  record at tt (first ``agree_full`` run) differed by 0.93 dB, because that half lies around the
+  tone's peak, where the offset and the amplitude trade against each other. Harmonics fitted over
+  the whole window also take up an amplitude that still moves. Each half now fits the amplitude
+  alone, with the phase and offset of a plain sine fitted over the whole window. The halves of the
+  same transistor record then agree within 0.004 dB, and a tone whose amplitude grows by 5 % over
+  80 us is still caught (``tests/test_coefficients.py``).
 - **Routing tracks.** The stock ihp-sg13g2 platform lays Metal1 tracks at 0.48 um and Metal2 at
   0.42 um, against the technology's 0.42 um horizontal and 0.48 um vertical pitch, so the router
   saw 387 of 576 cells as unique and took 354 s. The flow now sets its own tracks (flow/tracks.tcl),

@@ -240,3 +240,21 @@ def test_read_wrdata_rejects_garbled_files(tmp_path):
         measure.read_wrdata(path, ["a", "b"])
     with pytest.raises(MeasureError):
         measure.read_wrdata(tmp_path / "missing.txt", ["a"])
+
+
+def test_fit_amplitude_of_part_of_a_window():
+    t = np.arange(0, 80e-6, 2e-9)
+    edges = np.arange(1e-6, 54e-6, 1e-6)
+    rest = 0.002 * np.sin(2 * np.pi * 3e4 * t) - 0.01
+    v = 0.45 * np.sin(2 * np.pi * 1e4 * t + 0.3) + rest
+    whole = measure.fit_tone(t, v, 10e3, edges, harmonics=3)
+    assert measure.fit_amplitude(t, v, 10e3, edges[:27], whole) == pytest.approx(0.45, rel=1e-5)
+    louder = 0.9 * np.sin(2 * np.pi * 1e4 * t + 0.3) + rest
+    assert measure.fit_amplitude(t, louder, 10e3, edges[26:], whole) == pytest.approx(0.9, rel=1e-5)
+
+
+def test_fit_amplitude_needs_a_whole_window_fit():
+    t = np.arange(0, 80e-6, 2e-9)
+    v = np.sin(2 * np.pi * 1e4 * t)
+    with pytest.raises(MeasureError):
+        measure.fit_amplitude(t, v, 10e3, np.arange(1e-6, 27e-6, 1e-6), measure.ToneFit(1.0, 0.0, 0.0))

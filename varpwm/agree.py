@@ -15,7 +15,7 @@ LEVEL_DBFS = -6
 PERIODS = 52                       # carrier periods fitted after settling, as two halves that must agree
 MODEL_SETTLE = 0.2e-3
 LIMIT_DB = 0.3                     # model_agreement row
-HARMONICS = 3                      # more are ill-conditioned over a quarter of the tone period
+HARMONICS = 3
 NAMES = ["outp", "outn", "clkc", "inp", "inn"]
 
 
@@ -25,8 +25,10 @@ def fundamental(t, output, edges):
         raise measure.MeasureError(f"{len(edges) - 1} carrier periods to fit, not {PERIODS}")
     edges = edges[:PERIODS + 1]
     middle = PERIODS // 2
-    halves = [measure.fit_tone(t, output, TONE_HZ, part, HARMONICS).amplitude
-              for part in (edges[:middle + 1], edges[middle:])]
+    # Harmonics fitted over half a tone period take up a moving amplitude too, so the halves are
+    # compared against the plain sine.
+    plain = measure.fit_tone(t, output, TONE_HZ, edges)
+    halves = [measure.fit_amplitude(t, output, TONE_HZ, part, plain) for part in (edges[:middle + 1], edges[middle:])]
     if abs(20 * np.log10(halves[0] / halves[1])) > 0.1 * LIMIT_DB:
         raise measure.MeasureError(f"the fundamental moved from {halves[0]:.5g} V to {halves[1]:.5g} V between the halves")
     return measure.fit_tone(t, output, TONE_HZ, edges, HARMONICS).amplitude

@@ -170,6 +170,26 @@ class ToneFit:
     amplitude: float               # peak, V
     phase: float                   # rad, of sin(2 pi f t + phase) with t from the record's zero
     offset: float                  # V
+    terms: tuple = ()              # sine and cosine weights of every order, then the offset
+
+
+def _interval_basis(edges, frequency, harmonics):
+    """Interval means of sin and cos of each order and of one, so the samples and the basis see the same averaging."""
+    start, stop = edges[:-1], edges[1:]
+    columns = []
+    for order in range(1, harmonics + 1):
+        omega = 2 * np.pi * frequency * order
+        width = omega * (stop - start)
+        columns += [(np.cos(omega * start) - np.cos(omega * stop)) / width,
+                    (np.sin(omega * stop) - np.sin(omega * start)) / width]
+    return np.column_stack([*columns, np.ones_like(start)])
+
+
+def _tone_samples(t, v, edges):
+    samples = interval_means(t, v, edges)
+    if not np.all(np.isfinite(samples)):
+        raise MeasureError("the record holds a value that is not a number")
+    return samples
 
 
 def fit_tone(t, v, frequency, edges, harmonics=1):
@@ -181,23 +201,24 @@ def fit_tone(t, v, frequency, edges, harmonics=1):
     edges = np.asarray(edges, float)
     if len(edges) < 2 * harmonics + 3 or edges[-1] - edges[0] < 0.25 / frequency:
         raise MeasureError("a tone fit needs more intervals than terms, over a quarter of the tone period or more")
-    samples = interval_means(t, v, edges)
-    if not np.all(np.isfinite(samples)):
-        raise MeasureError("the record holds a value that is not a number")
-
-    # Fit the interval means of each sine and cosine, not their values at one instant, so the
-    # samples and the basis see the same averaging.
-    start, stop = edges[:-1], edges[1:]
-    columns = []
-    for order in range(1, harmonics + 1):
-        omega = 2 * np.pi * frequency * order
-        width = omega * (stop - start)
-        columns += [(np.cos(omega * start) - np.cos(omega * stop)) / width,
-                    (np.sin(omega * stop) - np.sin(omega * start)) / width]
-    basis = np.column_stack([*columns, np.ones_like(start)])
-    solution, *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    samples = _tone_samples(t, v, edges)
+    solution, *_ = np.linalg.lstsq(_interval_basis(edges, frequency, harmonics), samples, rcond=None)
     a, b, offset = solution[0], solution[1], solution[-1]
-    return ToneFit(float(np.hypot(a, b)), float(np.arctan2(b, a)), float(offset))
+    return ToneFit(float(np.hypot(a, b)), float(np.arctan2(b, a)), float(offset), tuple(float(x) for x in solution))
+
+
+def fit_amplitude(t, v, frequency, edges, whole):
+    """Fundamental amplitude over part of a window, with the phase, harmonics and offset of the fit
+    over the whole window held. Over a quarter of the tone period a free offset and phase trade
+    against the amplitude, so only the amplitude is fitted here."""
+    edges = np.asarray(edges, float)
+    if len(edges) < 3 or not whole.terms:
+        raise MeasureError("an amplitude fit needs two intervals or more and a whole-window fit")
+    samples = _tone_samples(t, v, edges)
+    basis = _interval_basis(edges, frequency, (len(whole.terms) - 1) // 2)
+    shape = basis[:, :2] @ np.asarray(whole.terms[:2]) / whole.amplitude
+    rest = basis[:, 2:] @ np.asarray(whole.terms[2:])
+    return float(shape @ (samples - rest) / (shape @ shape))
 
 
 # TEST WORD
