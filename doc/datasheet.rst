@@ -52,8 +52,8 @@ Figures
 -------
 
 Every figure below comes from the schematic with the kit's corner models, from ``signoff run
-signoff/varpwm.toml`` in the CI run on commit 6d93a4a. No figure comes from the model or from an
-extracted layout yet. The edge-delay spread is taken on the schematic of pwm_core, which is not
+signoff/varpwm.toml`` in the CI run on commit 7bfd73b. No figure comes from an extracted layout
+yet. The edge-delay spread is taken on the schematic of pwm_core, which is not
 drawn yet.
 
 =============================== ================== ========= ========= ========= =========
@@ -73,7 +73,7 @@ Release after EN                8 CLKC periods     8         8         8        
 Edge-delay spread               at most 2 ns       0.22      0.14      0.17      0.28
 Device stress, +-90 % input     at most 1.65 V     1.46      1.58      1.63      1.52
 Supply bounce, +-90 % input     at most 0.1 V      0.053     0.047     0.046     0.067
-Efficiency at 10 mW             at least 78 %      88.3      87.4      88.3      87.4
+Efficiency at 10 mW             at least 78 %      88.3      87.4      88.2      87.4
 Idle supply current             at most 1.2 mA     0.722
 Output offset, ten samples      at most 5 mV       0.01-1.25
 Pop, ten samples                at most 20 mV      6.5-31.6
@@ -98,16 +98,23 @@ Efficiency (%)               56.5    77.3    88.3    90.9
 
 .. image:: efficiency_tt.png
 
-The test count, DC transfer, tone THD, start-up and recovery are not measured in CI, because the
-whole-circuit transient costs about 25 s to 45 s of CPU a simulated microsecond. The crossed
+A 10 kHz tone at -1 dBFS through the whole circuit at tt (``make tone`` on commit 7bfd73b,
+schematic, 121 us) gives -54.4 dB of THD in the spectrum of its last tone period, against the
+tone_thd row's -50 dB. The row still has no figure, because the bench's settling check found the
+fundamental 0.28 % apart between the two half periods, where it allows 0.03 %.
+
+.. image:: tone_tt.png
+
+The test count, DC transfer, tone THD, start-up, recovery and the model agreement are not
+measured in CI, because the whole-circuit transient costs about 25 s to 45 s of CPU a simulated microsecond. The crossed
 corners of the block benches are in the crossed-corner note.
 
 From the model
 ~~~~~~~~~~~~~~
 
 These figures come from the real-number model of the loop, whose coefficients the ``model`` bench
-measures at each corner with block benches on the schematic (``make model`` at each corner on the
-sources of this commit). THD+N is taken at 1 kHz and -3 dBFS from 20 Hz to 20 kHz, with the input noise
+measures at each corner with block benches on the schematic (``signoff run`` in the CI run on
+commit 7bfd73b). THD+N is taken at 1 kHz and -3 dBFS from 20 Hz to 20 kHz, with the input noise
 of int1's .noise run as seeded samples.
 
 =============================== ================== ========= ========= ========= =========
@@ -130,12 +137,14 @@ above 2 kHz, where the loop gain falls and the third harmonic grows, to -67.4 dB
 
 The agree bench compares the model with the whole transistor circuit on a 10 kHz tone at
 -6 dBFS. It runs 74 us of the whole circuit, which CI can't hold, so CI cuts it and its row
-stands in the pending list.
+stands in the pending list. Run by hand at tt (the agree_full bench, which ``make agree`` runs,
+on commit 3799afc), the fundamentals were 0.44972 V on the transistors and 0.45089 V from the
+model, 0.023 dB apart against the 0.3 dB limit. The transistor run took 49 minutes of CPU.
 
 Test counter
 ~~~~~~~~~~~~
 
-From ``make logic`` and ``make flow`` on the sources of this commit. The logic bench and the reset test run the RTL in Icarus,
+From the CI run on commit 7bfd73b. The logic bench and the reset test run the RTL in Icarus,
 and the flow takes the counter through the kit's stock OpenROAD flow and times the routed design
 with the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries, each with a 5 % derate.
 
@@ -152,5 +161,6 @@ Detailed-route violations       0                  0
 =============================== ================== =========
 
 The routed counter has 585 cells (104 flip-flops) on a core of 143 um by 140 um, as the flow
-reported when it was set up. CI runs no DRC on its GDS. One run of the kit's minimal KLayout deck
-outside CI found 14 errors, all of them whole-die density rules, because no metal fill is added.
+reported in a run outside CI on the same sources. CI runs no DRC on its GDS. One run of the kit's
+minimal KLayout deck outside CI found 14 errors, all of them whole-die density rules, because no
+metal fill is added.

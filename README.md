@@ -104,10 +104,13 @@ The layout fault (one summing resistor unit left out) waits for the drawn pwm_co
 
 ## Results
 
-All figures are on the schematic with the kit's corner models, from `signoff run
-signoff/varpwm.toml` in the CI run on commit 6d93a4a (63 minutes of wall time and 480 CPU minutes
-on eight cores, SIGNOFF OPEN with 25 of 45 spec items passed). None comes from the model or from an
-extracted layout.
+Every figure below comes from `signoff run signoff/varpwm.toml` in the CI run on commit 7bfd73b
+(77 minutes of wall time and 475 CPU minutes on eight cores, with two other simulations running
+alongside; SIGNOFF OPEN with 34 of 45 spec items passed and all three planted faults caught). The
+transistor figures are on the schematic with the kit's corner models. THD+N and the loop phase
+margin come from the model, with coefficients from block benches on the schematic at each corner.
+The counter's figures come from its RTL and its routed layout. None comes from an extracted
+analog layout.
 
 | Row | Bench | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
@@ -129,12 +132,20 @@ extracted layout.
 | edge_delay_spread (ns) | delay | at most 2 (stretch 0.5) | 0.22 | 0.14 | 0.17 | 0.28 |
 | device_stress_delay (V, project) | delay | at most 1.65 | 1.46 | 1.58 | 1.63 | 1.52 |
 | supply_bounce_delay (V, project) | delay | at most 0.1 | 0.053 | 0.047 | 0.046 | 0.067 |
-| efficiency (%) | efficiency | at least 78 | 88.3 | 87.4 | 88.3 | 87.4 |
+| efficiency (%) | efficiency | at least 78 | 88.3 | 87.4 | 88.2 | 87.4 |
 | supply_bounce_efficiency (V, project) | efficiency | at most 0.1 | 0.035 | 0.026 | 0.025 | 0.051 |
 | device_stress_efficiency (V, project) | efficiency | at most 1.65 | 1.35 | 1.42 | 1.48 | 1.44 |
 | idle_current (mA) | idle | at most 1.2 | 0.722 | | | |
 | offset (mV), ten samples at tt | idle | at most 5 | 0.01 to 1.25 | | | |
 | pop (mV, project), ten samples at tt | idle | at most 20 | **6.5 to 31.6** | | | |
+| thd_n (dB), model | model | at most -70 (stretch -80) | -87.4 | -85.1 | -87.0 | -88.9 |
+| loop_pm (deg), model | model | at least 45 | 68.7 | 70.7 | 71.3 | 65.9 |
+| unity-gain frequency (kHz), model | model | | 97.7 | 95.4 | 95.2 | 99.9 |
+| logic_bench (failures) | logic | 0 | 0 | | | |
+| logic_reset (unknown outputs) | logic | 0 | 0 | | | |
+| slack_setup_slow / slack_hold_slow (ns) | flow | at least 0 | 4.875 / 0.397 | | | |
+| slack_setup_fast / slack_hold_fast (ns) | flow | at least 0 | 5.500 / 0.137 | | | |
+| route_violations | flow | 0 | 0 | | | |
 
 The edge-delay spread is taken on the schematic of pwm_core, which is not drawn yet. The carrier
 start-up includes the eight periods of hold, in which the servo runs without its filter. Idle and
@@ -144,18 +155,22 @@ its limit in four of the ten mismatch samples: after release the loop filter has
 offsets of the comparator and the carrier, and the loop overshoots while it does. Without mismatch
 it is 5.2 mV.
 
-The count, tone and startup benches exist but are cut at one minute in CI, because at about 25 s
-to 45 s of CPU a simulated microsecond they would need about 40, 55 and 45 minutes a run. Every
-unmet or unmeasured row, the model, the logic's bench and flow, the drawn pwm_core and the planted
-faults are listed in `signoff/pending`, which CI prints.
+The count, tone, startup and agree benches exist but are cut at one minute in CI, because at
+about 25 s to 45 s of CPU a simulated microsecond they would need about 40, 55, 45 and 55 minutes
+a run. Run by hand at tt, the agree_full bench (what `make agree` runs) on commit 3799afc gave 0.023 dB between the fundamentals of
+the transistors and the model (0.44972 V against 0.45089 V, limit 0.3 dB, 49 minutes of CPU for
+the transistor run), and `make tone` on commit 7bfd73b gave -54.4 dB of THD but no figure from its
+settling check (see the datasheet). Every unmet or unmeasured row and the drawn pwm_core with its
+layout fault are listed in `signoff/pending`, which CI prints.
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the machine, which runs every bench
 at the corners and holds each figure to its limit. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. The benches also need ngspice 45 with OSDI and d_cosim, Icarus
-Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3.11 with numpy, scipy and pytest
-(matplotlib for the plot).
+Verilog (counter benches and d_cosim), Verilator 5 (the loop model), Yosys with read_slang and
+OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME` (the counter's flow), the IHP SG13G2 kit
+under `$PDK_ROOT`, and Python 3.11 with numpy, scipy and pytest (matplotlib for the plots).
 
 ## Use
 
@@ -168,6 +183,9 @@ The tests, then the whole sign-off run (the CI's test command):
 
     make check
 
+`make model CORNER=ss_hot` runs the block benches and the model at one corner, `make agree` the
+agreement bench with its whole 74 us transistor run, `make logic` and `make flow` the counter's
+benches and flow, and `make curves` the datasheet's THD+N and efficiency plots.
 `make tables` regenerates the sizing tables in design/tables/ from ngspice sweeps at every corner,
 and `make bench BENCH=noise CORNER=ss_hot` runs one bench at one corner. `make speed` prints the
 CPU seconds per simulated microsecond of idle and count at tt after settling, with timepoints,
