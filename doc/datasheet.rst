@@ -137,9 +137,17 @@ above 2 kHz, where the loop gain falls and the third harmonic grows, to -67.4 dB
 
 The agree bench compares the model with the whole transistor circuit on a 10 kHz tone at
 -6 dBFS. It runs 74 us of the whole circuit, which CI can't hold, so CI cuts it and its row
-stands in the pending list. Run by hand at tt (the agree_full bench, which ``make agree`` runs,
-on commit 3799afc), the fundamentals were 0.44972 V on the transistors and 0.45089 V from the
-model, 0.023 dB apart against the 0.3 dB limit. The transistor run took 49 minutes of CPU.
+stands in the pending list. It was run by hand with the agree_full bench, which ``make agree`` runs.
+
+========== ========== ================= ================= ========== ==============
+Corner     Commit     Transistors (V)   Model (V)         Difference CPU, whole
+                                                                     circuit
+========== ========== ================= ================= ========== ==============
+tt         3799afc    0.44972           0.45089           0.023 dB   49 minutes
+ss_hot     65ae921    0.44544           0.44810           0.052 dB   39 minutes
+========== ========== ================= ================= ========== ==============
+
+The limit is 0.3 dB. ss_cold and ff_cold were not run.
 
 Test counter
 ~~~~~~~~~~~~

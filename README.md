@@ -107,6 +107,7 @@ The layout fault (one summing resistor unit left out) waits for the drawn pwm_co
 Every figure below comes from `signoff run signoff/varpwm.toml` in the CI run on commit 7bfd73b
 (77 minutes of wall time and 475 CPU minutes on eight cores, with two other simulations running
 alongside; SIGNOFF OPEN with 34 of 45 spec items passed and all three planted faults caught). The
+CI run on commit 65ae921 (67 minutes and 468 CPU minutes) gave the same figures and verdict. The
 transistor figures are on the schematic with the kit's corner models. THD+N and the loop phase
 margin come from the model, with coefficients from block benches on the schematic at each corner.
 The counter's figures come from its RTL and its routed layout. None comes from an extracted
@@ -157,10 +158,10 @@ it is 5.2 mV.
 
 The count, tone, startup and agree benches exist but are cut at one minute in CI, because at
 about 25 s to 45 s of CPU a simulated microsecond they would need about 40, 55, 45 and 55 minutes
-a run. Run by hand at tt, the agree_full bench (what `make agree` runs) on commit 3799afc gave 0.023 dB between the fundamentals of
-the transistors and the model (0.44972 V against 0.45089 V, limit 0.3 dB, 49 minutes of CPU for
-the transistor run), and `make tone` on commit 7bfd73b gave -54.4 dB of THD but no figure from its
-settling check (see the datasheet). Every unmet or unmeasured row and the drawn pwm_core with its
+a run. Run by hand at tt, the agree_full bench (what `make agree` runs) on commit 3799afc gave
+0.023 dB between the fundamentals of the transistors and the model (0.44972 V against 0.45089 V,
+limit 0.3 dB, 49 minutes of CPU for the transistor run), on commit 65ae921 at ss_hot 0.052 dB, and `make tone` on commit 7bfd73b gave
+-54.4 dB of THD but no figure from its settling check (see the datasheet). Every unmet or unmeasured row and the drawn pwm_core with its
 layout fault are listed in `signoff/pending`, which CI prints.
 
 ## Tools
