@@ -1,7 +1,6 @@
 """Fundamental of a 10 kHz, -6 dBFS tone on the whole transistor circuit against the loop model at the same corner."""
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,7 +8,7 @@ import numpy as np
 
 from . import coefficients, measure, model
 from .post import MEASURE, TONE_HZ, difference, period_edges
-from .speed import body
+from .speed import body, run_deck, whole_deck
 
 LEVEL_DBFS = -6
 PERIODS = 52                       # carrier periods fitted after settling, as two halves that must agree
@@ -52,13 +51,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    top = (root / "cells" / "varpwm.spice").read_text()
-
-    deck = folder / "agree.sp"
-    deck.write_text(f"* agree\n{header}\n.include {netlist}\n{top}\n{body('agree', root)}\n.end\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    (folder / "agree.log").write_text(done.stdout + done.stderr)
+    done = run_deck(folder, "agree", whole_deck("agree", root, body("agree", root), header, os.environ["SIGNOFF_NETLIST"]))
     if done.returncode != 0:
         sys.exit(f"agree: ngspice failed, see {folder / 'agree.log'}")
 

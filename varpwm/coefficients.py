@@ -3,11 +3,12 @@
 import json
 import os
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
+
+from .speed import run_deck
 
 CARRIER_HZ = 1e6
 LOAD_OHM = 16.0
@@ -28,11 +29,8 @@ def simulate(folder, name, body):
     """Run one block deck at the corner and return its output, which must hold every printed figure."""
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = os.environ["SIGNOFF_NETLIST"]
-    deck = folder / f"{name}.sp"
-    deck.write_text(f"{name} block bench for the loop model\n{header}\n.include {netlist}\n{body}\n.end\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    done = run_deck(folder, name, f"{name} block bench for the loop model\n{header}\n.include {netlist}\n{body}\n.end\n")
     log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
     if done.returncode != 0 or re.search(r"(?im)^\s*error|simulation interrupted|timestep too small", log):
         raise CoefficientError(f"{name}: ngspice failed, see {folder / (name + '.log')}")
     return log

@@ -3,7 +3,6 @@
 import argparse
 import json
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -12,7 +11,7 @@ import numpy as np
 
 from . import measure, model
 from .post import DC_MEASURE, WINDOW, difference, period_edges
-from .speed import body
+from .speed import body, run_deck, whole_deck
 
 LEVELS_DBFS = (-60, -40, -30, -20, -10, -6, -3, -1)
 FREQUENCIES_HZ = (100, 300, 1e3, 2e3, 3e3, 4e3, 5e3, 6e3, 7e3, 8e3, 10e3)
@@ -45,8 +44,7 @@ def efficiency_deck(root, header, netlist, dcin):
     text = text.replace("{vdd/2 + 0.1}", f"{{vdd/2 + {dcin / 2:g}}}").replace("{vdd/2 - 0.1}", f"{{vdd/2 - {dcin / 2:g}}}")
     if f"{dcin / 2:g}" not in text:
         raise measure.MeasureError("the efficiency deck's input sources were not found")
-    top = (root / "cells" / "varpwm.spice").read_text()
-    return f"* efficiency at {dcin:g} V\n{header}\n.include {netlist}\n{top}\n{text}\n.end\n"
+    return whole_deck(f"efficiency at {dcin:g} V", root, text, header, netlist)
 
 
 def efficiency_point(folder, vdd, pvdd):
@@ -71,9 +69,7 @@ def efficiency_curve(folder):
     def one(dcin):
         place = folder / f"dcin_{dcin:g}"
         place.mkdir(parents=True, exist_ok=True)
-        (place / "efficiency.sp").write_text(efficiency_deck(root, header, netlist, dcin))
-        done = subprocess.run(["ngspice", "-b", "efficiency.sp"], cwd=place, capture_output=True, text=True)
-        (place / "efficiency.log").write_text(done.stdout + done.stderr)
+        done = run_deck(place, "efficiency", efficiency_deck(root, header, netlist, dcin))
         if done.returncode != 0:
             raise measure.MeasureError(f"ngspice failed at {dcin:g} V, see {place / 'efficiency.log'}")
         return efficiency_point(place, vdd, pvdd)

@@ -29,6 +29,20 @@ def body(bench, root):
     return re.sub(r"\$ROOT\b", str(root), "\n".join(text))
 
 
+def whole_deck(title, root, text, header, netlist):
+    """A deck of the whole circuit: the corner's header, the cells, the top netlist and a bench body."""
+    top = (root / "cells" / "varpwm.spice").read_text()
+    return f"* {title}\n{header}\n.include {netlist}\n{top}\n{text}\n.end\n"
+
+
+def run_deck(folder, name, text):
+    """Write NAME.sp into folder, run it in ngspice and keep its output as NAME.log."""
+    (folder / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    return done
+
+
 def paused(text, stop):
     """The deck's control section replaced by a run that pauses at the end of settling and again at stop."""
     text = re.sub(r"(?ims)^\.control.*?^\.endc", "", text)
@@ -68,15 +82,11 @@ def main():
     root = Path.cwd()
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    top = (root / "cells" / "varpwm.spice").read_text()
+    netlist = os.environ["SIGNOFF_NETLIST"]
     failed = False
     for bench in BENCHES:
-        deck = folder / f"speed_{bench}.sp"
-        deck.write_text(f"* speed of {bench}\n{header}\n.include {netlist}\n{top}\n"
-                        f"{paused(body(bench, root), MEASURE + SPAN)}\n.end\n")
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-        (folder / f"speed_{bench}.log").write_text(done.stdout + done.stderr)
+        done = run_deck(folder, f"speed_{bench}",
+                        whole_deck(f"speed of {bench}", root, paused(body(bench, root), MEASURE + SPAN), header, netlist))
         try:
             figures = parse(done.stdout)
         except ValueError as error:
