@@ -3,7 +3,7 @@ CONFIG := signoff/varpwm.toml
 CORNER ?= tt
 BENCH ?= tone
 
-.PHONY: all rtl tables test signoff check bench tone speed crossed logic flow model agree curves clean
+.PHONY: all rtl tables test signoff check bench tone count speed sweep crossed logic flow model agree curves clean
 
 all: rtl
 
@@ -25,7 +25,7 @@ flow:
 model:
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
-agree:
+agree: rtl
 	signoff sim $(CONFIG) agree_full --corner $(CORNER)
 
 # DATASHEET CURVES
@@ -54,12 +54,26 @@ bench: rtl
 
 # MAIN JOB
 tone: rtl
-	signoff sim $(CONFIG) tone_full --corner tt
-	$(PYTHON) -m varpwm.plot build/signoff/varpwm.sim.tone_full/spec/tone_full/tt/tone.txt doc/tone_tt.png
+	signoff sim $(CONFIG) tone --corner tt
+	$(PYTHON) -m varpwm.plot build/signoff/varpwm.sim.tone/spec/tone/tt/tone.txt doc/tone_tt.png
+
+# TEST COUNT TO ITS END
+# -0.5, 0 and +0.5 of full scale at one corner, side by side
+count: rtl
+	signoff sim $(CONFIG) count_full --corner $(CORNER) --at dcin=-0.5,0,0.5 -j 3
 
 # SIMULATION SPEED
 speed: rtl
 	signoff sim $(CONFIG) speed --corner tt
+
+# ROBUSTNESS SWEEP
+# Long idle runs at every corner and over the mismatch samples, and long bridge runs. A stopped
+# run fails its signoff call, so the table is written after all three.
+sweep: rtl
+	-signoff sim $(CONFIG) sweep_idle --corner tt,ss_hot,ss_cold,ff_cold --out build/sweep/corners
+	-signoff sim $(CONFIG) sweep_idle --corner tt --samples 10 --out build/sweep/samples
+	-signoff sim $(CONFIG) sweep_bridge --corner tt,ss_hot,ff_cold --out build/sweep/bridge
+	$(PYTHON) -m varpwm.sweep table build/sweep/corners build/sweep/samples build/sweep/bridge doc/sweep.rst
 
 # CROSSED CORNERS
 crossed:

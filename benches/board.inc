@@ -39,9 +39,12 @@ lrecv recv outn 44u
 
 xdut inp inn ibias clkc en outp outn vdd vss pvdd pvss varpwm
 
-* TIMESTEP GUARD
-* High-impedance digital probes on the comparator output and both legs. Each threshold crossing
-* makes ngspice place a timepoint on the edge, so no step straddles the comparator-to-bridge
-* cascade, which otherwise ends the run with 'timestep too small'.
-abridge_guard [xdut.cmp outp outn] [guard_cmp guard_outp guard_outn] guard_bridge
-.model guard_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+* STEP HINT
+* An isolated node that follows the comparator's first stage and loads nothing. It crosses where
+* the comparator really switches, whatever its offset, and its truncation error keeps the step
+* short from a few nanoseconds before the output leaves its rail until the legs have switched.
+* Large steps there let Newton diverge in the kit's MOS model, which has no voltage limiting.
+* It is centred on zero, where its truncation tolerance is tightest. It is held flat while EN is
+* low, because the unbiased first stage then rests at zero difference and would cut every step.
+bhint hint 0 v=tanh((v(xdut.xcore.xcmp.load_p) - v(xdut.xcore.xcmp.load_n))/5m)*(1 + tanh((v(en) - {vdd/2})/20m))/2
+chint hint 0 100p

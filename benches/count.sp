@@ -12,13 +12,13 @@ vinp inp_src 0 {vdd/2 + dcin*0.225}
 vinn inn_src 0 {vdd/2 - dcin*0.225}
 ven en_src 0 pwl(0 0 1u 0 1.001u {vdd})
 
-.save v(outp) v(outn) v(clkc) v(clkt) v(test) v(tword) v(inp) v(inn)
-* The first window opens on the CLKC edge at 22.5 us and closes 64 periods later at 86.5 us,
-* and the frame needs 0.9 us more to come out.
-.tran 1n 88u 0 5n
+.save v(outp) v(outn) v(clkc) v(test) v(tword) v(inp) v(inn)
+* Release is at 8.5 us. The first window opens on the CLKC edge at 9.5 us and closes 64 periods
+* later at 73.5 us, and the frame needs 0.9 us more to come out.
+.tran 1n 75u 0 5n
 
 .control
 run
-wrdata count.txt v(outp) v(outn) v(clkc) v(clkt) v(test) v(tword) v(inp) v(inn)
+wrdata count.txt v(outp) v(outn) v(clkc) v(test) v(tword) v(inp) v(inn)
 .endc
 .end

@@ -71,11 +71,12 @@ xrf2b fb2a fb2b vss rppd w=1u l=18.45u b=3
 xrf2c fb2b fb2c vss rppd w=1u l=18.45u b=3
 xrf2d fb2c gp vss rppd w=1u l=18.45u b=3
 
-* C1 = 2 x 10 pF per side
-xc1a gn outp cap_cmim w=81.6u l=81.6u
-xc1b gn outp cap_cmim w=81.6u l=81.6u
-xc2a gp outn cap_cmim w=81.6u l=81.6u
-xc2b gp outn cap_cmim w=81.6u l=81.6u
+* C1 = 2 x 15 pF per side
+* Above the zero, fu goes as Rz/(R2 C1). C1 was raised with Rz of int2 to keep fu near 105 kHz.
+xc1a gn outp cap_cmim w=100u l=100u
+xc1b gn outp cap_cmim w=100u l=100u
+xc2a gp outn cap_cmim w=100u l=100u
+xc2b gp outn cap_cmim w=100u l=100u
 
 * Reset switches. They short the two outputs and the two summing nodes, so C1 keeps no
 * differential charge while the common mode of each side stays where its own loop puts it.

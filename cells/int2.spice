@@ -57,19 +57,22 @@ xmoff2 drain2 offgate vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 .subckt int2_net inp inn outp outn gp gn sense hold vdd vss
 
-* R2 = 2 units, Rz = 1 unit of 200 kohm
+* R2 = 2 units of 200 kohm, Rz = 320 kohm
+* After an overload C2 holds the clamp voltage. int1 can cancel it through Rz only while
+* clamp x R2/Rz stays below int1's own clamp, so Rz is 0.8 R2. With Rz at 0.5 R2 the loop
+* model undershot by 50 mV and took 16 us to recover at tt.
 xr2p1 inp in1 vss rppd w=0.5u l=97.8u b=3
 xr2p2 in1 gn vss rppd w=0.5u l=97.8u b=3
 xr2n1 inn in2 vss rppd w=0.5u l=97.8u b=3
 xr2n2 in2 gp vss rppd w=0.5u l=97.8u b=3
-xrz1 gn zero1 vss rppd w=0.5u l=97.8u b=3
-xrz2 gp zero2 vss rppd w=0.5u l=97.8u b=3
+xrz1 gn zero1 vss rppd w=0.5u l=156.9u b=3
+xrz2 gp zero2 vss rppd w=0.5u l=156.9u b=3
 
-* C2 = 2 x 12 pF per side
-xc1a zero1 outp cap_cmim w=89.4u l=89.4u
-xc1b zero1 outp cap_cmim w=89.4u l=89.4u
-xc2a zero2 outn cap_cmim w=89.4u l=89.4u
-xc2b zero2 outn cap_cmim w=89.4u l=89.4u
+* C2 = 2 x 8 pF per side, zero at 31 kHz
+xc1a zero1 outp cap_cmim w=73u l=73u
+xc1b zero1 outp cap_cmim w=73u l=73u
+xc2a zero2 outn cap_cmim w=73u l=73u
+xc2b zero2 outn cap_cmim w=73u l=73u
 
 * Reset switches. The outputs are shorted together and the zero nodes together, so C2 keeps
 * no differential charge. R2 is shorted as well, so the summing nodes follow int1 at mid-supply
@@ -80,11 +83,13 @@ xmhold_zero zero1 hold zero2 vss sg13_lv_nmos w=16u l=0.13u
 xmhold_inp inp hold gn vss sg13_lv_nmos w=16u l=0.13u
 xmhold_inn inn hold gp vss sg13_lv_nmos w=16u l=0.13u
 
-* clamps across the whole feedback branch, gated by the opposite output
-xmclampn1 gn outn outp vss sg13_lv_nmos w=0.5u l=0.13u
-xmclampp1 gn outn outp vdd sg13_lv_pmos w=1u l=0.13u
-xmclampn2 gp outp outn vss sg13_lv_nmos w=0.5u l=0.13u
-xmclampp2 gp outp outn vdd sg13_lv_pmos w=1u l=0.13u
+* Clamps across the whole feedback branch, gated by the opposite output. The 0.5 um channel has
+* a lower threshold than the minimum one, which puts the clamp near 0.35 V at tt instead of 0.44 V,
+* still above the 0.2 V that lf needs at full scale at ff.
+xmclampn1 gn outn outp vss sg13_lv_nmos w=1u l=0.5u
+xmclampp1 gn outn outp vdd sg13_lv_pmos w=2u l=0.5u
+xmclampn2 gp outp outn vss sg13_lv_nmos w=1u l=0.5u
+xmclampp2 gp outp outn vdd sg13_lv_pmos w=2u l=0.5u
 
 * output common-mode sense
 xrsense1 outp sense vss rppd w=0.5u l=196u b=9               $ 1 Mohm

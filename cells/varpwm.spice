@@ -6,6 +6,7 @@ xint2 int1p int1n lfp lfn ib2 hold vdd vss int2
 xcarrier clkc tri tref ib3 bias_en hold vdd vss carrier
 xcore lfp lfn inp inn tri tref cmp ib4 vdd vss pwm_core
 xbridge cmp run outp outn vdd vss pvdd pvss bridge
+xdecap vdd vss decap
 
 * WIRE LOADS
 * Estimated at 0.1 fF/um over about 200 um of route between blocks

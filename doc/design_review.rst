@@ -6,7 +6,8 @@ specification, the locked limits and the architecture. Each worked concrete case
 corner and reported only faults it could show. The architecture was then fixed, and no limit was
 eased. A second reading of the fixed architecture added the cases D1 to D3. The first whole
 circuit was then read and simulated, and the changed architecture (start-up, edge rate, bench
-timing, CPU budget) was reviewed again, which added R9 to R15.
+timing, CPU budget) was reviewed again, which added R9 to R15. A third review of the whole
+circuit's cost, its supply and its settling added R16 to R22.
 
 Each case keeps the test or run that covers it. Where that run is not built yet, the case stands
 in ``signoff/pending``.
@@ -150,3 +151,53 @@ in ``signoff/pending``.
      - The sequencer stops the bridge on the next rising CLKC edge and removes the bias after it.
      - ``sequencer`` rows ``sequencer_stop`` and ``sequencer_bias_order``. The ``startup`` bench's EN
        low pulse gives ``pop_en_fall`` and ``pop_en_rise_again``.
+   * - R16
+     - serious
+     - The analog supply had no decoupling. On-chip VDD to VSS rang +-19 mV at about 5 GHz after
+       every comparator and CLKC edge at tt, while the comparator decides.
+     - A decoupling cell (cells/decap.spice), 200 pF of PMOS gate behind 1 ohm between VDD and VSS.
+     - Project rows ``vdd_bounce_efficiency`` and ``vdd_bounce_delay`` (at most 10 mV) at every
+       corner. ``make speed`` before and after.
+   * - R17
+     - serious
+     - 25 s of CPU a simulated microsecond kept the count, startup, tone and agree rows out of CI.
+       Every stop with looser control falls on the step in which the comparator starts to switch.
+     - reltol stays 1e-4. The edge probes are replaced by a step hint on the comparator's first
+       stage, so trtol is back to 7. The decoupling removes the picosecond steps at CLKC edges.
+     - ``make speed`` and the robustness sweep (``make sweep``, doc/sweep.rst), which keeps every
+       stop. The cost is about 4,000 iterations a microsecond, not the 3,300 aimed at.
+   * - R18
+     - serious
+     - A slow closed-loop pole next to int2's zero left a tail of about 5 us after release and
+       after overload.
+     - Settling after release and recovery after overload within 15 us to 1 %, unity-gain
+       frequency at least 98 kHz at every corner.
+     - ``startup`` bench at every corner in CI (rows ``startup`` and ``overload_recovery``),
+       row ``pop`` over the ten mismatch samples, unity-gain frequency printed by ``model``.
+   * - R19
+     - serious
+     - The list of runs added up to about 2,500 us, not 2,300 us, and left nothing for the block
+       benches, the model, the flow and the faults.
+     - At most 13 s of CPU a microsecond for 75 minutes on eight cores. Idle stays at tt.
+     - CI's wall time and CPU minutes in the closing figures of the README.
+   * - R20
+     - serious
+     - A 32.768 MHz CLKT pulse with 1 ns edges costs about 24 timepoints a cycle.
+     - CLKT is an event-driven digital clock (d_osc) straight into d_cosim. TEST rises between
+       release and the next carrier edge, and the DC output is taken over the window's last 10 us.
+     - ``make speed`` prints count beside idle. ``tests/test_post.py`` (count record).
+   * - R21
+     - serious
+     - At 90 kHz the plain estimate of settling to 1 % is already 16.3 us, and a bench that measured
+       from 20 us after EN saw up to three times the 1 % bound.
+     - fu at least 98 kHz at every corner. DC benches measure from 25 us after EN, the delay
+       bench too (its zero-input step now lasts 35 us).
+     - ``model`` (unity-gain frequency at every corner), the two-window self-checks.
+   * - R22
+     - serious
+     - A hint centred on zero comparator input misplaces the short steps by the comparator's
+       offset, and on the extracted core the comparator's inner nets are renamed.
+     - The hint reads the first-stage outputs of pwm_cmp (``load_p`` and ``load_n``). The layout
+       must label these nets.
+     - Robustness sweep over the ten mismatch samples. The run on the extracted core waits for the
+       drawn pwm_core.

@@ -285,6 +285,52 @@ Whole circuit
   microsecond against the 4 s aimed at. Slowing the legs to about 1 ns did not lower the bridge
   bench's cost (198 s before, 164 s to 189 s after), and lumping the decoupling saved 2 %.
 
+Step hint and solver settings
+-----------------------------
+
+The edge probes of the first whole circuit held every run at reltol 1e-4, but as XSPICE devices
+they cut trtol to 1, and idle at tt cost about 6,400 Newton iterations a simulated microsecond.
+The step hint replaces them. All runs below are the idle deck, 41 us with EN at 1 us, on the
+schematic with the analog decoupling in place, one ngspice thread each, eight runs sharing the
+machine, so the CPU seconds are those of a loaded machine. Each run is one sample of an erratic
+process, so a stop proves a setting weak and a run to the end proves little alone.
+
+============================================================ =========================================
+Setting                                                      Result
+============================================================ =========================================
+edge probes, trtol 1, no hint (as landed)                    tt to the end, 6,390 iterations and
+                                                             2,100 timepoints a us, 1,093 s
+no probes, no hint, trtol 7                                  tt stop at 9.25 us
+hint tanh(x/5 mV) on the first-stage difference x, no        ss_cold to the end in 676 s (3,680
+probes, trtol 7                                              iterations a us over the whole run);
+                                                             tt slower than as landed (over 25
+                                                             minutes), stopped by hand
+the same hint 2 V above ground                               first 5 us over 5 minutes at tt
+the same, held flat while EN is low                          tt and ff_cold past 35 us, then ff_cold
+                                                             stop at 37.7 us; ss_cold stop at
+                                                             12.75 us, ss_hot stop at 22.3 us;
+                                                             tt 4,080 iterations and 1,200 points a
+                                                             us after settling
+the same, 10 mV wide                                         tt stop at 19.7 us
+the same, 10 ns largest step                                 tt stop at 8.73 us
+the same with the edge probes and xtrtol 7                   ss_cold stop at 8.75 us
+hint centred on zero, held flat while EN is low              ss_cold and ss_hot to the end, 4,030
+                                                             and 3,940 iterations a us after
+                                                             settling (chosen, see the sweep)
+============================================================ =========================================
+
+- **Hint near zero.** Near zero charge the truncation tolerance of the hint's capacitor falls to
+  chgtol, and with EN low the unbiased first stage rests at zero difference, so the first hint cut
+  every step on microvolt glitches while EN was low. The hint is now held flat while EN is low.
+- **Hint lifted to 2 V.** The lift made the tolerance a hundred times looser at the crossing. At the
+  ss_cold stop the accepted steps were still 1.4 ns to 2 ns while the comparator's output-stage
+  input slewed at 0.1 V/ns and the output had just started to move, so the lift was removed.
+- **Where the points go.** With the zero-centred hint about 870 points a microsecond are accepted
+  at ss_cold after settling: about 280 at each comparator edge, most of them 10 ps to 20 ps steps
+  while the legs and their drivers switch, about 80 at each CLKC edge and 160 in the 5 ns steps
+  between. About a quarter of all attempted points are rejected. The hint itself adds few points,
+  and the bridge's own switching sets most of the cost.
+
 Loop model and test counter
 ---------------------------
 

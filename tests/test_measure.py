@@ -4,7 +4,8 @@ import pytest
 from varpwm import measure
 from varpwm.measure import MeasureError
 
-from records import CARRIER_HZ, CLKC_FIRST, VDD, aligned_legs, clock_pwl, edge_pwl, frame_bits, sample_pwl, square
+from records import (CARRIER_HZ, CLKC_FIRST, CLKT_HZ, VDD, aligned_legs, clock_pwl, edge_pwl, frame_bits, sample_pwl,
+                     square, tword)
 
 
 # CROSSINGS AND MEANS
@@ -196,6 +197,22 @@ def test_frame_decodes_counts():
     frames = measure.decode_frames(np.arange(len(bits)) * 1e-8, bits)
     assert [(frame.count_p, frame.count_n) for frame in frames] == [(1258, 839)]
     assert frames[0].start == pytest.approx(2e-8)
+
+
+def test_word_is_sampled_mid_bit_from_its_first_rise():
+    t = np.linspace(0, 3e-6, 30001)
+    word = tword(t, frame_bits(1258, 839), 2e-6)
+    word[(t > 0.5e-6) & (t < 0.6e-6)] = VDD    # before TEST rose, so it is not read
+    times, bits = measure.sample_word(t, word, VDD / 2, 1 / CLKT_HZ, 1e-6)
+    assert times[0] == pytest.approx(2e-6 + 0.5 / CLKT_HZ, abs=1e-9)
+    frames = measure.decode_frames(times, bits)
+    assert [(frame.count_p, frame.count_n) for frame in frames] == [(1258, 839)]
+
+
+def test_word_that_never_rises_fails():
+    t = np.linspace(0, 3e-6, 3001)
+    with pytest.raises(MeasureError, match="never rises"):
+        measure.sample_word(t, np.zeros_like(t), VDD / 2, 1 / CLKT_HZ, 1e-6)
 
 
 def test_frame_with_bad_parity_fails():

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy import signal
 
 from varpwm import model
 from varpwm.measure import MeasureError
@@ -203,3 +204,40 @@ def test_model_gain_is_plus_two():
 def test_ideal_model_is_far_below_100_db():
     record = model.run(ideal(), settle_s=0.2e-3, measure_s=1e-3, noise=False)
     assert model.thd_db(record) < -110
+
+
+# CLOSED LOOP
+
+def test_settling_time_of_an_exponential():
+    time = np.linspace(0.0, 20.0, 20001)
+    response = 1.0 - np.exp(-time / 2.0)
+    assert model.settling_time(time, response, 1.0, 0.01) == pytest.approx(2.0 * math.log(100), abs=1e-3)
+    assert math.isnan(model.settling_time(time[:5000], response[:5000], 1.0, 0.01))
+
+
+def test_closed_loop_without_feedforward_matches_the_ideal_loop():
+    """With the ideal loop of test_loop_pm_matches_the_ideal_loop and no feedforward, the output is
+    Rf/Rin times L/(1 + L), with L = a (1 + s Rz C2) / s^2."""
+    coefficients = ideal()
+    coefficients["comparator"]["delay"] = [[0.45e-3, 0.0, 0.0, 0.0]]
+    coefficients["bridge"].update(dead_time_ns=0.0, edge_ns=0.0, r_high_ohm=0.0, r_low_ohm=0.0)
+    coefficients["sum"]["w_input"] = 0.0
+    pvdd, period, w_filter = 1.2, 1e-6, 0.2
+    integrators = 80e3 * 20e-12 * 400e3 * 24e-12
+    zero = 200e3 * 24e-12
+    a = 2 * pvdd / (0.45 * 0.5 + w_filter * pvdd * period ** 2 / (12 * integrators)) * w_filter / integrators
+    ratio = 80e3 / 40.1e3
+    expected = signal.lti([ratio * a * zero * 1e-6, ratio * a * 1e-12], [1.0, a * zero * 1e-6, a * 1e-12])
+    time = np.linspace(0.0, 40.0, 8001)
+    _, wanted = signal.step(expected, T=time)
+    _, found = signal.step(model.closed_loop(coefficients), T=time)
+    assert np.max(np.abs(found - wanted)) < 1e-3 * ratio
+    step, band = 0.135, 0.009
+    assert model.step_settling_us(coefficients, step, band) == pytest.approx(
+        model.settling_time(time, step * wanted, step * ratio, band), abs=0.02)
+
+
+def test_closed_loop_gain_is_rf_over_rin():
+    system = model.closed_loop(nominal())
+    assert system.num[-1] / system.den[-1] == pytest.approx(80e3 / 40.1e3, rel=2e-3)
+    assert np.all(system.poles.real < 0)

@@ -84,7 +84,7 @@ def efficiency_record(path, output, supply_w):
     ipvdd = -(supply_w - VDD * 1e-3) / VDD
     signals = [outp, outn, clock_pwl(0.0, stop, CARRIER_HZ, CLKC_FIRST), constant(0.0, stop, ivdd),
                constant(0.0, stop, ipvdd), constant(0.0, stop, 0.025), constant(0.0, stop, VDD + 0.02),
-               constant(0.0, stop, 0.0), *gates(0.0, stop)]
+               constant(0.0, stop, 0.0), constant(0.0, stop, VDD - 0.003), constant(0.0, stop, 0.0015), *gates(0.0, stop)]
     write(path / "efficiency.txt", *sample_pwl(signals))
 
 
@@ -94,6 +94,7 @@ def test_efficiency_figures(tmp_path):
     assert figures["load_mw"] == pytest.approx(10.0, abs=1e-3)
     assert figures["eta_pct"] == pytest.approx(80.0, abs=0.01)
     assert figures["supply_bounce_v"] == pytest.approx(0.02, abs=1e-6)
+    assert figures["vdd_bounce_mv"] == pytest.approx(4.5, abs=1e-3)
     assert figures["device_stress_v"] == pytest.approx(VDD + 0.02, abs=1e-6)
 
 
@@ -117,29 +118,32 @@ def test_efficiency_off_its_load_power_fails(tmp_path):
 
 # EDGE DELAY
 
-def delay_record(path, rise, fall, rise_drift=0.0):
-    """The three DC steps with the given comparator delays (s); rise_drift is added to rise delays after 56 us."""
-    start, end = 10e-6, 61e-6
+def delay_record(path, rise, fall, rise_drift=0.0, vdd_steps=(-0.002, 0.006)):
+    """The three DC steps with the given comparator delays (s); rise_drift is added to rise delays after 71 us.
+
+    On-chip VDD departs by vdd_steps[0] before 56 us and by vdd_steps[1] after it, with VSS 1 mV high."""
+    start, end = 25e-6, 76e-6
     offsets = {"zero": 0.0, "high": 0.08, "low": -0.08}
     steps = list(post.DC_CASES)
 
     def case_at(time):
-        return steps[min(int((time - 1e-6) // 20e-6), 2)]
+        return steps[min(int(np.searchsorted(post.STEP_ENDS, time)), 2)]
 
     peaks = np.arange(start - 0.5e-6, end + 1e-6, 0.5e-6)
-    knots = np.unique(np.concatenate([peaks, [21e-6, 21.01e-6, 41e-6, 41.01e-6]]))
+    knots = np.unique(np.concatenate([peaks, [36e-6, 36.01e-6, 56e-6, 56.01e-6]]))
     triangle = VDD / 2 + np.interp(knots, peaks, np.where(np.round((peaks - 0.5e-6) * 2e6) % 2 == 0, -0.125, 0.125))
-    offset = np.interp(knots, [21e-6, 21.01e-6, 41e-6, 41.01e-6],
+    offset = np.interp(knots, [36e-6, 36.01e-6, 56e-6, 56.01e-6],
                        [offsets["zero"], offsets["high"], offsets["high"], offsets["low"]])
     difference = 0.45 * (triangle - VDD / 2) + 0.45 * offset
     ups, downs = measure.crossings(knots, difference, 0.0, +1), measure.crossings(knots, difference, 0.0, -1)
-    edges = sorted([(time + rise[case_at(time)] + (rise_drift if time > 56e-6 else 0.0), VDD) for time in ups]
+    edges = sorted([(time + rise[case_at(time)] + (rise_drift if time > 71e-6 else 0.0), VDD) for time in ups]
                    + [(time + fall[case_at(time)], 0.0) for time in downs])
     cmp = edge_pwl(*zip(*edges), start, end, VDD if difference[0] > 0 else 0.0)
     signals = [(knots, VDD * 0.58 + difference / 2), (knots, VDD * 0.58 - difference / 2), cmp, (knots, triangle),
                constant(start, end, VDD / 2), clock_pwl(start, end, CARRIER_HZ, 10.5e-6),
                constant(start, end, 0.0), constant(start, end, 0.0), constant(start, end, VDD + 0.02),
-               constant(start, end, 0.0), *gates(start, end)]
+               constant(start, end, 0.0), edge_pwl([56e-6], [VDD + vdd_steps[1]], start, end, VDD + vdd_steps[0]),
+               constant(start, end, 0.001), *gates(start, end)]
     write(path / "delay.txt", *sample_pwl(signals))
 
 
@@ -161,6 +165,12 @@ def test_delay_spread_takes_the_worse_edge(tmp_path, worse):
     assert figures["device_stress_v"] == pytest.approx(VDD + 0.02, abs=1e-6)
 
 
+@pytest.mark.parametrize("steps, worst", [((-0.002, 0.006), 5.0), ((0.009, -0.002), 8.0)])
+def test_delay_vdd_bounce_takes_the_worst_step(tmp_path, steps, worst):
+    delay_record(tmp_path, NARROW, NARROW, vdd_steps=steps)
+    assert post.delay(tmp_path, VDD)["vdd_bounce_mv"] == pytest.approx(worst, abs=1e-3)
+
+
 def test_delay_that_still_moves_fails(tmp_path):
     delay_record(tmp_path, WIDE, NARROW, rise_drift=0.5e-9)
     with pytest.raises(MeasureError, match="rise delay at low input"):
@@ -169,21 +179,23 @@ def test_delay_that_still_moves_fails(tmp_path):
 
 # TEST COUNT
 
-# CLKT starts at 21 us and TEST rises at 22.2 us, so the window runs from 22.5 us to 86.5 us.
-START, END = 16e-6, 88e-6
+# TEST rises at 9 us, so the window runs from 9.5 us to 73.5 us.
+START, END = 5e-6, 75e-6
 
 
-def count_record(path, duty, drop, counts=None):
+def count_record(path, duty, drop, counts=None, late=0.0):
+    """Legs of a known duty, and the counter's frame a few CLKT cycles after the window closes.
+
+    late moves the output by that many volts over the window's last 5 us."""
     mean = (2 * duty - 1) * (VDD - 2 * drop)
-    outp, outn = pwm_legs(START, END, lambda t: mean, drop, VDD - drop)
+    outp, outn = pwm_legs(START, END, lambda t: mean + (late if t > 68.5e-6 else 0.0), drop, VDD - drop)
     full = 64e-6 * CLKT_HZ
     counts = counts or (round(duty * full), round((1 - duty) * full))
-    first_bit = 86.5e-6 + 4 / CLKT_HZ
+    first_bit = 73.5e-6 + 4 / CLKT_HZ
     bit_times = first_bit + np.arange(27) / CLKT_HZ
     word = edge_pwl([*bit_times, bit_times[-1] + 1 / CLKT_HZ], [bit * VDD for bit in frame_bits(*counts)] + [0.0],
                     START, END, 0.0)
-    signals = [outp, outn, clock_pwl(START, END, CARRIER_HZ, 16.5e-6), clock_pwl(START, END, CLKT_HZ, 21e-6),
-               edge_pwl([22.2e-6], [VDD], START, END, 0.0), word,
+    signals = [outp, outn, clock_pwl(START, END, CARRIER_HZ, 5.5e-6), edge_pwl([9e-6], [VDD], START, END, 0.0), word,
                constant(START, END, VDD / 2 + mean / 4), constant(START, END, VDD / 2 - mean / 4)]
     write(path / "count.txt", *sample_pwl(signals))
 
@@ -210,6 +222,12 @@ def test_count_error_takes_the_worse_leg(tmp_path, counts, leg):
     figures = post.count(tmp_path, VDD)
     assert figures["error_pct"] == pytest.approx(50 / 2097.152 * 100, abs=0.05)
     assert figures[f"error_{leg}_pct"] == figures["error_pct"]
+
+
+def test_count_output_that_still_moves_fails(tmp_path):
+    count_record(tmp_path, 0.6, 0.0, late=2e-3)
+    with pytest.raises(MeasureError, match="output"):
+        post.count(tmp_path, VDD)
 
 
 def test_count_without_record_fails(tmp_path):

@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from . import coefficients, measure, model
+from .deck import body, run_deck, whole_deck
 from .post import MEASURE, TONE_HZ, difference, period_edges
-from .speed import body, run_deck, whole_deck
 
 LEVEL_DBFS = -6
 PERIODS = 52                       # carrier periods fitted after settling, as two halves that must agree

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from .speed import run_deck
+from .deck import run_deck
 
 CARRIER_HZ = 1e6
 LOAD_OHM = 16.0

@@ -10,14 +10,13 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, model
-from .post import DC_MEASURE, WINDOW, difference, period_edges
-from .speed import body, run_deck, whole_deck
+from .deck import body, run_deck, whole_deck
+from .post import DC_MEASURE, EFFICIENCY_COLUMNS, WINDOW, difference, period_edges
 
 LEVELS_DBFS = (-60, -40, -30, -20, -10, -6, -3, -1)
 FREQUENCIES_HZ = (100, 300, 1e3, 2e3, 3e3, 4e3, 5e3, 6e3, 7e3, 8e3, 10e3)
 INPUTS_V = (0.05, 0.1, 0.2, 0.3)   # differential DC input of the efficiency curve
 THD_N_TITLE = "varpwm THD+N, model with tt coefficients from the schematic"
-EFFICIENCY_NAMES = ["outp", "outn", "clkc", "ivdd", "ipvdd", "iload"]
 
 
 # THD+N FROM THE MODEL
@@ -49,7 +48,7 @@ def efficiency_deck(root, header, netlist, dcin):
 
 def efficiency_point(folder, vdd, pvdd):
     """Load power and efficiency over whole carrier periods of the two self-check windows."""
-    record = measure.read_wrdata(folder / "efficiency.txt", EFFICIENCY_NAMES + ["pvdd", "pvss"] + [f"gate{k}" for k in range(8)])
+    record = measure.read_wrdata(folder / "efficiency.txt", EFFICIENCY_COLUMNS)
     t, output = difference(record, "outp", "outn")
     load = output * record["iload"][1]
     supply = -(vdd * record["ivdd"][1] + pvdd * record["ipvdd"][1])

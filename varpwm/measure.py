@@ -230,12 +230,15 @@ class Frame:
     count_n: int
 
 
-def sample_bits(t_clock, v_clock, t_word, v_word, level):
-    """TWORD sampled at each falling edge of CLKT, half a cycle after the counter changes it."""
-    edges = crossings(t_clock, v_clock, level, -1)
-    if len(edges) == 0:
-        raise MeasureError("CLKT never toggles in the record")
-    return edges, (np.interp(edges, *_check(t_word, v_word)) > level).astype(int)
+def sample_word(t_word, v_word, level, bit_period, after):
+    """TWORD sampled mid-bit from its first rise after the given time to the end of the record."""
+    t_word, v_word = _check(t_word, v_word)
+    rises = crossings(t_word, v_word, level, +1)
+    rises = rises[rises > after]
+    if len(rises) == 0:
+        raise MeasureError(f"TWORD never rises after {after * 1e6:.3f} us")
+    times = np.arange(rises[0] + bit_period / 2, t_word[-1], bit_period)
+    return times, (np.interp(times, t_word, v_word) > level).astype(int)
 
 
 def decode_frames(times, bits):

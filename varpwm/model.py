@@ -561,6 +561,70 @@ def loop_pm(coefficients):
     return 180.0 + math.degrees(phase), unity
 
 
+# CLOSED LOOP
+# Time in microseconds, so that the polynomial coefficients stay within a few decades.
+
+def _polynomial(coefficients):
+    """Coefficients of s in 1/s, highest power first, rescaled to s in 1/us."""
+    coefficients = np.asarray(coefficients, float)
+    return coefficients * 1e6 ** np.arange(len(coefficients) - 1, -1, -1)
+
+
+def _integrator_polynomials(constants, conductance):
+    k = constants
+    return (_polynomial([-k["r_zero"] * k["c"] * conductance, -conductance]),
+            _polynomial([k["kappa"] * k["c"] * k["tau"], k["kappa"] * k["c"], k["leak"]]))
+
+
+def closed_loop(coefficients):
+    """OUTP - OUTN over the differential input of the linearised loop, as a scipy.signal.lti in us.
+
+    The input reaches the comparator through the feedforward weight and lf through Rin, int1 and
+    int2. The loop delay enters as a second-order Pade approximant."""
+    flat = check(coefficients)
+    one = _integrator(flat, "int1", flat["source_ohm"])
+    two = _integrator(flat, "int2", feedback=False, zero=True)
+    gain, delay = pwm_gain(flat), loop_delay(flat)
+    w_input, w_filter = flat["sum.w_input"], flat["sum.w_filter"]
+
+    input_num, one_den = _integrator_polynomials(one, one["g_in"])
+    feedback_num, _ = _integrator_polynomials(one, -one["g_fb"])
+    two_num, two_den = _integrator_polynomials(two, two["g_in"])
+    legs_num = _polynomial([flat["load.l_h"], flat["load.r_ohm"]])
+    legs_den = _polynomial([flat["load.l_h"], flat["load.r_ohm"] + flat["bridge.r_high_ohm"] + flat["bridge.r_low_ohm"]])
+    pade_num = _polynomial([delay ** 2 / 12, -delay / 2, 1.0])
+    pade_den = _polynomial([delay ** 2 / 12, delay / 2, 1.0])
+
+    mul = np.polymul
+    forward = np.polyadd(w_input * mul(one_den, two_den), w_filter * mul(two_num, input_num))
+    numerator = gain * mul(mul(legs_num, pade_num), forward)
+    denominator = np.polysub(mul(mul(one_den, two_den), mul(legs_den, pade_den)),
+                             gain * w_filter * mul(mul(two_num, feedback_num), mul(legs_num, pade_num)))
+    numerator, denominator = np.trim_zeros(numerator, "f"), np.trim_zeros(denominator, "f")
+    return signal.lti(numerator / denominator[0], denominator / denominator[0])
+
+
+def settling_time(time, response, final, band):
+    """First time after which the response stays within band of its final value, or nan if it
+    is still outside at the end."""
+    outside = np.nonzero(np.abs(np.asarray(response) - final) > band)[0]
+    if not len(outside):
+        return float(time[0])
+    if outside[-1] == len(time) - 1:
+        return math.nan
+    return float(time[outside[-1] + 1])
+
+
+def step_settling_us(coefficients, step_v=0.3 * FULL_SCALE_V, band_v=0.02 * FULL_SCALE_V, span_us=60.0):
+    """Time in us for the output to come within band_v of its final value after an input step of
+    step_v from rest. The band is 1 % of the output's full scale, twice the input's."""
+    system = closed_loop(coefficients)
+    time = np.linspace(0.0, span_us, round(span_us * 200) + 1)
+    _, response = signal.step(system, T=time)
+    final = step_v * system.num[-1] / system.den[-1]
+    return settling_time(time, step_v * response, final, band_v)
+
+
 # COMMAND
 
 def figures(coefficients, noise=True, simulator=SIMULATOR):

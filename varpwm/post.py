@@ -17,9 +17,10 @@ WINDOW = 5e-6                      # the two self-check windows
 POP_PERIODS = 10
 CARRIER_WEIGHT = 9 / 20            # pwm_sum units on the carrier, of 20 a side
 CLKT_HZ = 32.768e6
+WINDOW_PERIODS = 64                # carrier periods of a counter window
 GATES = [f"gate_{kind}{leg}" for leg in "pn" for kind in ("h", "l", "ch", "cl")]
 DC_CASES = {"zero": 0.0, "high": 0.9, "low": -0.9}   # delay bench inputs in the order of its steps, share of full scale
-STEP = 20e-6                       # each delay bench input is held this long
+STEP_ENDS = (36e-6, 56e-6, 76e-6)  # delay bench inputs change at the first two and the run ends at the last
 TONE_HZ = 10e3
 TONE_THD_DB = -50                  # tone_thd row
 TONE_HARMONICS = 5                 # fitted with the fundamental in each half of the tone period
@@ -69,8 +70,11 @@ def idle(folder, vdd):
 
 # EFFICIENCY
 
+EFFICIENCY_COLUMNS = ["outp", "outn", "clkc", "ivdd", "ipvdd", "iload", "pvdd", "pvss", "vdd", "vss", *GATES]
+
+
 def efficiency(folder, vdd):
-    record = measure.read_wrdata(folder / "efficiency.txt", ["outp", "outn", "clkc", "ivdd", "ipvdd", "iload", "pvdd", "pvss", *GATES])
+    record = measure.read_wrdata(folder / "efficiency.txt", EFFICIENCY_COLUMNS)
     t, output = difference(record, "outp", "outn")
     pvdd = float(os.environ.get("SIGNOFF_PVDD", vdd))
     load = t, output * record["iload"][1]
@@ -85,11 +89,13 @@ def efficiency(folder, vdd):
     eta = 100 * load_mw / (measure.window_mean(*supply, edges[0], edges[-1]) * 1e3)
     return {"eta_pct": eta, "load_mw": load_mw,
             "supply_bounce_v": supply_bounce(record, vdd, edges[0], edges[-1]),
+            "vdd_bounce_mv": supply_bounce(record, vdd, edges[0], edges[-1], ("vdd", "vss")) * 1e3,
             "device_stress_v": device_stress(record, edges[0], edges[-1])}
 
 
-def supply_bounce(record, vdd, start, stop):
-    t, rail = difference(record, "pvdd", "pvss")
+def supply_bounce(record, vdd, start, stop, rails=("pvdd", "pvss")):
+    """Largest departure of an on-chip supply from the pad voltage vdd."""
+    t, rail = difference(record, *rails)
     inside = (t >= start) & (t <= stop)
     return float(np.max(np.abs(rail[inside] - vdd)))
 
@@ -107,13 +113,13 @@ def device_stress(record, start, stop):
 
 def delay(folder, vdd):
     """Each DC input is held for one step, and is measured over the last two windows of its step."""
-    names = ["cp", "cn", "cmp", "tri", "tref", "clkc", "outp", "outn", "pvdd", "pvss", *GATES]
+    names = ["cp", "cn", "cmp", "tri", "tref", "clkc", "outp", "outn", "pvdd", "pvss", "vdd", "vss", *GATES]
     record = measure.read_wrdata(folder / "delay.txt", names)
     t, comparator = difference(record, "cp", "cn")
     t_out, out = record["cmp"]
     figures, rising, falling = {}, [], []
     for step, case in enumerate(DC_CASES):
-        end = ENABLE + (step + 1) * STEP
+        end = STEP_ENDS[step]
         start = end - 2 * WINDOW
         halves = [(start, start + WINDOW), (start + WINDOW, end)]
         for direction, store, label in ((+1, rising, "rise"), (-1, falling, "fall")):
@@ -124,12 +130,13 @@ def delay(folder, vdd):
             figures[f"{label}_{case}_ns"] = value * 1e9
         figures[f"ripple_ratio_{case}"] = ripple_ratio(t, comparator, record, start, end)
         figures[f"supply_bounce_{case}_v"] = supply_bounce(record, vdd, start, end)
+        figures[f"vdd_bounce_{case}_mv"] = supply_bounce(record, vdd, start, end, ("vdd", "vss")) * 1e3
         figures[f"device_stress_{case}_v"] = device_stress(record, start, end)
     figures["rise_spread_ns"] = measure.spread(rising) * 1e9
     figures["fall_spread_ns"] = measure.spread(falling) * 1e9
     figures["spread_ns"] = max(figures["rise_spread_ns"], figures["fall_spread_ns"])
-    for name in ("supply_bounce", "device_stress"):
-        figures[f"{name}_v"] = max(figures.pop(f"{name}_{case}_v") for case in DC_CASES)
+    for name, unit in (("supply_bounce", "v"), ("vdd_bounce", "mv"), ("device_stress", "v")):
+        figures[f"{name}_{unit}"] = max(figures.pop(f"{name}_{case}_{unit}") for case in DC_CASES)
     return figures
 
 
@@ -153,25 +160,29 @@ def ripple_ratio(t, comparator, record, start, stop):
 # TEST COUNT
 
 def count(folder, vdd):
-    record = measure.read_wrdata(folder / "count.txt", ["outp", "outn", "clkc", "clkt", "test", "tword", "inp", "inn"])
+    """The counter's frame against the legs' duty over the same window, and the DC output over its last 10 us."""
+    record = measure.read_wrdata(folder / "count.txt", ["outp", "outn", "clkc", "test", "tword", "inp", "inn"])
     t, output = difference(record, "outp", "outn")
     _, source = difference(record, "inp", "inn")
-    windows_agree(record, vdd, (t, output), 0.1 * 0.01 * GAIN * FULL_SCALE_V, "output")
-    times, bits = measure.sample_bits(*record["clkt"], *record["tword"], vdd / 2)
-    frame = measure.decode_frames(times, bits)[0]
     test_rise = measure.crossings(*record["test"], vdd / 2, +1)
     if len(test_rise) != 1:
         raise MeasureError("TEST must rise once in the record")
     edges = measure.crossings(*record["clkc"], vdd / 2, +1)
     opening = edges[edges > test_rise[0]][0]
-    closing = edges[edges > opening][63]
-    if closing > frame.start:
+    closing = edges[edges > opening][WINDOW_PERIODS - 1]
+    times, bits = measure.sample_word(*record["tword"], vdd / 2, 1 / CLKT_HZ, test_rise[0])
+    frame = measure.decode_frames(times, bits)[0]
+    if frame.start < closing:
         raise MeasureError("the frame came out before its window closed")
     full = (closing - opening) * CLKT_HZ
     errors = [abs(counted - measure.high_fraction(*record[leg], vdd / 2, opening, closing) * full) / full * 100
               for counted, leg in ((frame.count_p, "outp"), (frame.count_n, "outn"))]
-    mean_output = measure.window_mean(t, output, opening, closing)
-    mean_input = measure.window_mean(t, source, opening, closing)
+
+    # DC output
+    start = closing - 2 * WINDOW
+    windows_agree(record, vdd, (t, output), 0.1 * 0.01 * GAIN * FULL_SCALE_V, "output", start)
+    mean_output = measure.window_mean(t, output, start, closing)
+    mean_input = measure.window_mean(t, source, start, closing)
     return {"error_pct": max(errors), "error_p_pct": errors[0], "error_n_pct": errors[1],
             "transfer_error_pct": measure.transfer_error_pct(mean_output, mean_input),
             "count_p": frame.count_p, "count_n": frame.count_n, "output_v": mean_output}

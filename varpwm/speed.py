@@ -1,46 +1,31 @@
-"""CPU seconds per simulated microsecond of the whole circuit, idle and with the test counter, after settling."""
+"""CPU seconds, timepoints and Newton iterations per simulated microsecond of the whole circuit after settling."""
 
 import os
 import re
-import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from .deck import body, run_deck, whole_deck
 from .post import MEASURE
 
 SPAN = 20e-6                       # measured after settling
-BENCHES = ("idle", "count")
 FIGURES = {"Total analysis time (seconds)": "cpu_s", "Transient timepoints": "points",
            "Rejected timepoints": "rejected", "Transient iterations": "iterations"}
 
-
-def body(bench, root):
-    """The bench deck without its title, includes and .end, with board.inc written out."""
-    lines = (root / "benches" / f"{bench}.sp").read_text().splitlines()[1:]
-    text = []
-    for line in lines:
-        include = re.match(r"\.include\s+(\S+)", line, re.I)
-        if include and include[1].endswith(".inc"):
-            text += (root / "benches" / include[1]).read_text().splitlines()
-        elif include or line.strip().lower() == ".end":
-            continue
-        else:
-            text.append(line)
-    return re.sub(r"\$ROOT\b", str(root), "\n".join(text))
+# LANDED SETTINGS
+# The benches as they stood before the step hint: digital probes on the comparator output and the
+# legs put a timepoint on every edge, and as XSPICE devices they cut trtol to 1.
+PROBES = """abridge_guard [xdut.cmp outp outn] [guard_cmp guard_outp guard_outn] guard_bridge
+.model guard_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)"""
 
 
-def whole_deck(title, root, text, header, netlist):
-    """A deck of the whole circuit: the corner's header, the cells, the top netlist and a bench body."""
-    top = (root / "cells" / "varpwm.spice").read_text()
-    return f"* {title}\n{header}\n.include {netlist}\n{top}\n{text}\n.end\n"
+def landed(text):
+    text = re.sub(r"(?im)^[bc]hint\s.*\n(\+.*\n)*", "", text)
+    return text + "\n" + PROBES + "\n.option xtrtol=1\n"
 
 
-def run_deck(folder, name, text):
-    """Write NAME.sp into folder, run it in ngspice and keep its output as NAME.log."""
-    (folder / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    return done
+RUNS = {"idle_landed": ("idle", landed), "idle": ("idle", None), "count": ("count", None)}
 
 
 def paused(text, stop):
@@ -78,29 +63,40 @@ def parse(log):
     return {name: (found[0][name], found[1][name]) for name in FIGURES.values()}
 
 
+def per_us(figures):
+    """Cost a simulated microsecond between the two pauses."""
+    span_us = SPAN * 1e6
+    cpu, points, rejected, iterations = (after - before for before, after in
+                                         (figures[name] for name in ("cpu_s", "points", "rejected", "iterations")))
+    return {"s_per_us": cpu / span_us, "points_per_us": points / span_us, "rejected_per_us": rejected / span_us,
+            "iterations_per_us": iterations / span_us, "iterations_per_point": iterations / max(points, 1),
+            "settling_cpu_s": figures["cpu_s"][0]}
+
+
 def main():
     root = Path.cwd()
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = os.environ["SIGNOFF_NETLIST"]
+
+    def start(name):
+        bench, change = RUNS[name]
+        text = body(bench, root)
+        text = paused(change(text) if change else text, MEASURE + SPAN)
+        return run_deck(folder, f"speed_{name}", whole_deck(f"speed of {name}", root, text, header, netlist))
+
+    with ThreadPoolExecutor(len(RUNS)) as pool:
+        done = dict(zip(RUNS, pool.map(start, RUNS)))
     failed = False
-    for bench in BENCHES:
-        done = run_deck(folder, f"speed_{bench}",
-                        whole_deck(f"speed of {bench}", root, paused(body(bench, root), MEASURE + SPAN), header, netlist))
+    for name, result in done.items():
         try:
-            figures = parse(done.stdout)
+            figures = per_us(parse(result.stdout))
         except ValueError as error:
-            print(f"speed: {bench}: {error}; see {folder / f'speed_{bench}.log'}", file=sys.stderr)
+            print(f"speed: {name}: {error}; see {folder / f'speed_{name}.log'}", file=sys.stderr)
             failed = True
             continue
-        span_us = SPAN * 1e6
-        cpu, points, rejected, iterations = (after - before for before, after in
-                                             (figures[name] for name in ("cpu_s", "points", "rejected", "iterations")))
-        print(f"{bench}_s_per_us = {cpu / span_us:.4g}")
-        print(f"{bench}_points_per_us = {points / span_us:.4g}")
-        print(f"{bench}_rejected_per_us = {rejected / span_us:.4g}")
-        print(f"{bench}_iterations_per_point = {iterations / max(points, 1):.4g}")
-        print(f"{bench}_settling_cpu_s = {figures['cpu_s'][0]:.4g}")
+        for figure, value in figures.items():
+            print(f"{name}_{figure} = {value:.4g}")
     if failed:
         sys.exit(1)
 

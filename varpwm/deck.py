@@ -1,0 +1,33 @@
+"""Whole-circuit decks from the bench files, and the ngspice runner that the command benches share."""
+
+import re
+import subprocess
+
+
+def body(bench, root):
+    """The bench deck without its title, includes and .end, with its .inc files written out."""
+    lines = (root / "benches" / f"{bench}.sp").read_text().splitlines()[1:]
+    text = []
+    for line in lines:
+        include = re.match(r"\.include\s+(\S+)", line, re.I)
+        if include and include[1].endswith(".inc"):
+            text += (root / "benches" / include[1]).read_text().splitlines()
+        elif include or line.strip().lower() == ".end":
+            continue
+        else:
+            text.append(line)
+    return re.sub(r"\$ROOT\b", str(root), "\n".join(text))
+
+
+def whole_deck(title, root, text, header, netlist):
+    """A deck of the whole circuit: the corner's header, the cells, the top netlist and a bench body."""
+    top = (root / "cells" / "varpwm.spice").read_text()
+    return f"* {title}\n{header}\n.include {netlist}\n{top}\n{text}\n.end\n"
+
+
+def run_deck(folder, name, text):
+    """Write NAME.sp into folder, run it in ngspice and keep its output as NAME.log."""
+    (folder / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    return done
