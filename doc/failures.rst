@@ -285,6 +285,32 @@ Whole circuit
   microsecond against the 4 s aimed at. Slowing the legs to about 1 ns did not lower the bridge
   bench's cost (198 s before, 164 s to 189 s after), and lumping the decoupling saved 2 %.
 
+Settling and overload recovery
+------------------------------
+
+- **Unity-gain frequency of 95.2 kHz at ss_cold** (``model``). Above int2's zero the loop's
+  unity-gain frequency goes as Rz/(R2 C1). Rz of 300 kohm with C2 of 2 x 8 pF and C1 of
+  2 x 13.5 pF gave 106 kHz to 111 kHz, above the 110 kHz budget at ff_cold. Rz of 320 kohm with C1
+  of 2 x 15 pF gives 102.6 kHz to 106.3 kHz and a loop phase margin of 67.5 to 71.9 deg. Noise and
+  both integrators' phase margins held (9.34 uVrms at tt, 10.79 uVrms at ss_hot).
+- **Overload undershoot of 50 mV and recovery in 16 us in the loop model** (tt, 0.3 of full scale
+  with 1.5 x full scale from 30 us to 50 us, run on a scratch copy of the model; 61 mV and 19 us at
+  ss_hot, 79 mV and 20 us at ss_cold, 35 mV and 14 us at ff_cold). int2 wound up to its clamp
+  (0.44 V at tt), about four times its largest normal swing. To cancel that through Rz, int1 must
+  reach the clamp voltage times R2/Rz, 0.86 V, past its own 0.55 V clamp. In the model an int2
+  clamp of 0.25 V gave 7 us, an int1 clamp of 0.3 V gave 22 us, and Rz 1.2 times larger gave
+  15 us at 113 kHz. Rz is now 0.8 R2 and int2's clamps use 0.5 um channels (0.35 V at tt), which
+  gave 8 us to 9 us and at most 6.7 mV of undershoot in the model.
+- **Recovery in 18.5 us on transistors** (``startup``, tt, schematic, with the cells above; settling
+  after release 16.5 us, undershoot 93 mV). The same bench on the earlier cells gave 19.5 us and
+  69 mV, and its final-window check failed. int2's clamps sit across the whole Rz and C2 branch,
+  so during the overload Rz carries no current and C2 charges to the clamp voltage (375 mV at the
+  end of the overload, still rising). int1 then slews about 1 V through the larger C1 and
+  overshoots, and the undershoot decays with the slow closed-loop pair at about 0.26 per us. The
+  model clamps int2's output and leaves C2 near zero, so it predicted 8 us and 3.8 mV and can't be
+  used to size for recovery until its clamp matches the circuit. Still open: clamping C2 alone
+  (clamps to the zero node) is the next circuit step.
+
 Step hint and solver settings
 -----------------------------
 

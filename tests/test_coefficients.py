@@ -1,8 +1,12 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from varpwm import agree, coefficients, measure
 
+
+ROOT = Path(__file__).parent.parent
 
 # INTEGRATOR FIT
 
@@ -93,3 +97,14 @@ def test_fundamental_needs_the_whole_window():
     t, v, edges = tone(0.45)
     with pytest.raises(measure.MeasureError):
         agree.fundamental(t, v, edges[:40])
+
+
+def test_zero_capacitor_is_read_from_the_netlist():
+    netlist = (ROOT / "cells" / "int2.spice").read_text()
+    assert coefficients.zero_capacitor(netlist) == "w=73u l=73u"
+    assert coefficients.zero_capacitor(netlist.replace("w=73u l=73u", "w=60u l=61u")) == "w=60u l=61u"
+
+
+def test_netlist_without_c2_fails():
+    with pytest.raises(coefficients.CoefficientError, match="C2"):
+        coefficients.zero_capacitor(".subckt int2_net a b\nxr a b vss rppd w=1u l=1u\n.ends\n")

@@ -184,11 +184,19 @@ wrdata int2_ac.txt real(response) imag(response)
     tau = 1 / (2 * np.pi * 1e3 * np.abs(response[np.argmin(np.abs(frequency - 1e3))]))
     high = np.abs(response[np.argmin(np.abs(frequency - 1e6))])
     fit = fit_integrator(frequency, response, (tau, high * tau, 3e3, 10e6))
-    capacitance = capacitor(folder, "cap_cmim w=89.4u l=89.4u", 2)
+    capacitance = capacitor(folder, f"cap_cmim {zero_capacitor(Path(os.environ['SIGNOFF_NETLIST']).read_text())}", 2)
     return {"r_in": fit["tau_in"] / capacitance, "r_zero": fit["tau_zero"] / capacitance, "c": capacitance,
             "gain": fit["gain"], "gbw_hz": fit["gbw_hz"], "fit_error": fit["fit_error"],
             "clamp_v": clamp(folder, "int2", "xdut inp inn outp outn ib 0 vdd 0 int2\n"
                              "rsourcep sourcep inp 1\nrsourcen sourcen inn 1\n")}
+
+
+def zero_capacitor(netlist):
+    """Size of one of int2's C2 units, as its netlist draws it."""
+    found = re.search(r"(?ms)^\.subckt int2_net\b.*?^x\w+\s+zero1\s+outp\s+cap_cmim\s+(w=\S+\s+l=\S+)", netlist)
+    if not found:
+        raise CoefficientError("no C2 unit (cap_cmim from zero1 to outp) in int2_net")
+    return found[1]
 
 
 def clamp(folder, name, dut):
