@@ -21,6 +21,8 @@ Operation
   other main gate alone, so a load current on a body diode can't stall the dead time.
 - PVDD and PVSS have two pads each, and the bridge holds 3 nF of PMOS decoupling behind 0.25 ohm,
   so a 100 mA reversal moves the on-chip supply by less than 0.1 V.
+- VDD and VSS carry 200 pF of PMOS gate behind 1 ohm (the decap cell), so the analog supply
+  stays quiet while the comparator decides.
 - The first integrator sums the input through Rin and the legs through Rf, so the loop regulates
   the leg voltages at the pins. The second integrator adds a zero for phase lead.
 - The carrier charge current is VDD/R_T, so the carrier amplitude and the integrators both scale as

@@ -103,6 +103,8 @@ def test_zero_capacitor_is_read_from_the_netlist():
     netlist = (ROOT / "cells" / "int2.spice").read_text()
     assert coefficients.zero_capacitor(netlist) == "w=73u l=73u"
     assert coefficients.zero_capacitor(netlist.replace("w=73u l=73u", "w=60u l=61u")) == "w=60u l=61u"
+    # the planted fault wires C2 from the summing node instead of the zero node
+    assert coefficients.zero_capacitor(netlist.replace("xc1a zero1 outp", "xc1a gn outp")) == "w=73u l=73u"
 
 
 def test_netlist_without_c2_fails():

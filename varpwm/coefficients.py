@@ -193,9 +193,9 @@ wrdata int2_ac.txt real(response) imag(response)
 
 def zero_capacitor(netlist):
     """Size of one of int2's C2 units, as its netlist draws it."""
-    found = re.search(r"(?ms)^\.subckt int2_net\b.*?^x\w+\s+zero1\s+outp\s+cap_cmim\s+(w=\S+\s+l=\S+)", netlist)
+    found = re.search(r"(?ms)^\.subckt int2_net\b.*?^x\w+\s+\S+\s+outp\s+cap_cmim\s+(w=\S+\s+l=\S+)", netlist)
     if not found:
-        raise CoefficientError("no C2 unit (cap_cmim from zero1 to outp) in int2_net")
+        raise CoefficientError("no C2 unit (a cap_cmim into outp) in int2_net")
     return found[1]
 
 

@@ -27,13 +27,14 @@ next rising CLKC edge and only then removes the bias.
 
 | Cell | File | Contents |
 |---|---|---|
-| int1 | cells/int1.spice | two-stage Miller OTA with continuous-time CMFB, Rin = 40 kohm, Rf = 80 kohm, C1 = 20 pF, clamps, reset switches |
-| int2 | cells/int2.spice | same topology, R2 = 400 kohm, C2 = 24 pF with Rz = 200 kohm, clamps, reset switches |
+| int1 | cells/int1.spice | two-stage Miller OTA with continuous-time CMFB, Rin = 40 kohm, Rf = 80 kohm, C1 = 30 pF, clamps, reset switches |
+| int2 | cells/int2.spice | same topology, R2 = 400 kohm, C2 = 16 pF with Rz = 320 kohm, clamps, reset switches |
 | carrier | cells/carrier.spice | VDD/R_T charge current into a cap_cmim integrator, mid-level servo with its filter bypassed in hold, tref buffer |
 | pwm_core | cells/pwm_core.spice | pwm_sum (20 rppd units a side) and pwm_cmp (two-stage comparator) |
 | bridge | cells/bridge.spice | one leg cell used twice: non-overlap logic on VDD, drivers with resistor-set turn-on for about 1 ns edges, switches, catch devices with interlocked gates; 3 nF damped decoupling |
 | sequencer | cells/sequencer.spice | three-bit CLKC counter, run flip-flop, clock gate; run, hold and bias_en |
 | bias | cells/bias.spice | IBIAS mirror bank, EN gating |
+| decap | cells/decap.spice | 200 pF of PMOS gate behind 1 ohm between VDD and VSS |
 | varpwm | cells/varpwm.spice | top netlist with estimated wire loads |
 | tcount | rtl/tcount.sv | test counter (SystemVerilog), run in ngspice through d_cosim |
 
@@ -90,6 +91,13 @@ the model on the same tone with the coefficients of the same corner, and prints 
 | reset test | `rtl/tcount_reset_tb.sv` in Icarus: registers start unknown, any x or z on TWORD after the drain time counts | logic.unknown_outputs |
 | flow | `varpwm/flow.py`: the kit's stock OpenROAD flow (flow/config.mk), then OpenSTA on the routed design with the slow and the fast Liberty alone, each with a 5 % derate | flow slacks, route_violations |
 
+On transistors the count bench runs the whole circuit with the counter in d_cosim. CLKT is an
+event-driven digital clock (d_osc) that goes straight into the counter, because an analog 32.768 MHz
+pulse with 1 ns edges would cost more timepoints than the rest of the circuit. TEST rises at 9 us,
+between the release at 8.5 us and the next carrier edge, so the first window runs from 9.5 us to
+73.5 us. The counted duty of each leg is compared with the duty measured from its transient over
+the same window, and the DC output is the mean of V(OUTP) - V(OUTN) over the window's last 10 us.
+
 ## Planted faults
 
 Each fault is a patch in tests/faults/ that signoff applies to a copy of the project.
@@ -101,6 +109,26 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 | window closed after 63 carrier periods | window_63.patch | logic_bench |
 
 The layout fault (one summing resistor unit left out) waits for the drawn pwm_core.
+
+## Whole-circuit simulation
+
+Every whole-circuit bench runs with method gear, reltol 1e-4 and trtol 7 (xtrtol 7 for the count
+bench, whose XSPICE devices would cut trtol to 1). The kit's MOS model has no voltage limiting, and
+when Newton fails ngspice retries its OSDI devices from the diverged iterate, so a run that takes
+one large step across the start of a comparator edge ends with 'timestep too small'. A step hint
+in `benches/board.inc` guards against it: an isolated node, `tanh` of the difference of the
+comparator's first-stage outputs over 5 mV, with 100 pF on it. It loads nothing, and its truncation
+error keeps the steps short around every real crossing of the comparator, whatever its offset.
+It replaces the digital edge probes of the earlier benches, which cut trtol to 1.
+
+The robustness sweep (`make sweep`, table in doc/sweep.rst) runs the idle deck for 41 us at every
+corner and over the ten mismatch samples at tt, and the bridge bench for 100 us at three corners.
+With the hint every corner and seven of the ten samples ran to the end at 3,500 to 4,000 Newton
+iterations and 1,040 to 1,200 timepoints a simulated microsecond. Samples 2, 4 and 8 stopped. At
+the stop of sample 2 the last accepted step was 4.3 ns long, while the first-stage difference
+moved from -22 mV to -12.7 mV and the comparator's output stage had already started to move, so the
+5 mV hint is too narrow at that slope. The same sample also stops with the earlier edge probes.
+The hint therefore does not count as robust yet, and the stops are listed in `signoff/pending`.
 
 ## Results
 
