@@ -40,11 +40,11 @@ lrecv recv outn 44u
 xdut inp inn ibias clkc en outp outn vdd vss pvdd pvss varpwm
 
 * STEP HINT
-* An isolated node that follows the comparator's first stage and loads nothing. It crosses where
-* the comparator really switches, whatever its offset, and its truncation error keeps the step
-* short from a few nanoseconds before the output leaves its rail until the legs have switched.
-* Large steps there let Newton diverge in the kit's MOS model, which has no voltage limiting.
-* It is centred on zero, where its truncation tolerance is tightest. It is held flat while EN is
-* low, because the unbiased first stage then rests at zero difference and would cut every step.
-bhint hint 0 v=tanh((v(xdut.xcore.xcmp.load_p) - v(xdut.xcore.xcmp.load_n))/5m)*(1 + tanh((v(en) - {vdd/2})/20m))/2
+* An isolated node that follows the comparator's first stage and loads nothing. Within about
+* 30 mV of the first stage's crossing it oscillates, so its truncation error keeps the step short
+* from well before the comparator's output stage starts to move until the legs have switched.
+* Large steps there let Newton diverge in the kit's MOS model, which has no voltage limiting. The
+* window sits on the first stage's own crossing, so the comparator's offset does not move it. It
+* is held flat while EN is low, because the unbiased first stage then rests at zero difference.
+bhint hint 0 v=sin((v(xdut.xcore.xcmp.load_p) - v(xdut.xcore.xcmp.load_n))/2m)*exp(-((v(xdut.xcore.xcmp.load_p) - v(xdut.xcore.xcmp.load_n))/20m)**2)*(1 + tanh((v(en) - {vdd/2})/20m))/2
 chint hint 0 100p

@@ -116,19 +116,21 @@ Every whole-circuit bench runs with method gear, reltol 1e-4 and trtol 7 (xtrtol
 bench, whose XSPICE devices would cut trtol to 1). The kit's MOS model has no voltage limiting, and
 when Newton fails ngspice retries its OSDI devices from the diverged iterate, so a run that takes
 one large step across the start of a comparator edge ends with 'timestep too small'. A step hint
-in `benches/board.inc` guards against it: an isolated node, `tanh` of the difference of the
-comparator's first-stage outputs over 5 mV, with 100 pF on it. It loads nothing, and its truncation
-error keeps the steps short around every real crossing of the comparator, whatever its offset.
-It replaces the digital edge probes of the earlier benches, which cut trtol to 1.
+in `benches/board.inc` guards against it. It is an isolated node with 100 pF on it that follows
+the difference x of the comparator's first-stage outputs as sin(x/2 mV) exp(-(x/20 mV)^2). It
+loads nothing, and within about 30 mV of every real crossing of the first stage, whatever the
+comparator's offset, its truncation error keeps the steps near a nanosecond or shorter. It
+replaces the digital edge probes of the earlier benches, which cut trtol to 1.
 
 The robustness sweep (`make sweep`, table in doc/sweep.rst) runs the idle deck for 41 us at every
 corner and over the ten mismatch samples at tt, and the bridge bench for 100 us at three corners.
-With the hint every corner and seven of the ten samples ran to the end at 3,500 to 4,000 Newton
-iterations and 1,040 to 1,200 timepoints a simulated microsecond. Samples 2, 4 and 8 stopped. At
-the stop of sample 2 the last accepted step was 4.3 ns long, while the first-stage difference
-moved from -22 mV to -12.7 mV and the comparator's output stage had already started to move, so the
-5 mV hint is too narrow at that slope. The same sample also stops with the earlier edge probes.
-The hint therefore does not count as robust yet, and the stops are listed in `signoff/pending`.
+Its table holds the sweep of an earlier hint, tanh(x/5 mV): every corner and seven of the ten
+samples ran to the end at 3,500 to 4,000 Newton iterations a simulated microsecond, and samples 2,
+4 and 8 stopped. At the stop of sample 2 the last accepted step was 4.3 ns long while x moved from
+-22 mV to -12.7 mV and the comparator's output stage had already started to move, so that hint was
+too narrow. The same sample also stops with the earlier edge probes. With the present hint samples
+2 and 8 ran to the end at about 5,350 iterations a microsecond. The present hint has not been swept
+yet.
 
 ## Results
 
