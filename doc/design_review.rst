@@ -163,15 +163,19 @@ in ``signoff/pending``.
      - 25 s of CPU a simulated microsecond kept the count, startup, tone and agree rows out of CI.
        Every stop with looser control falls on the step in which the comparator starts to switch.
      - reltol stays 1e-4. The edge probes are replaced by a step hint on the comparator's first
-       stage, so trtol is back to 7. The decoupling removes the picosecond steps at CLKC edges.
+       stage (a windowed sine of its output difference), so trtol is back to 7. The decoupling
+       removes the picosecond steps at CLKC edges.
      - ``make speed`` and the robustness sweep (``make sweep``, doc/sweep.rst), which keeps every
-       stop. The cost is about 4,000 iterations a microsecond, not the 3,300 aimed at.
+       stop. The sweep of the first hint stopped three mismatch samples, and the present hint costs
+       about 5,350 iterations a microsecond, not the 3,300 aimed at. Open in ``signoff/pending``.
    * - R18
      - serious
      - A slow closed-loop pole next to int2's zero left a tail of about 5 us after release and
        after overload.
-     - Settling after release and recovery after overload within 15 us to 1 %, unity-gain
-       frequency at least 98 kHz at every corner.
+     - Rz raised to 0.8 R2, C2 lowered to 16 pF, C1 raised to 30 pF and int2's clamps lowered
+       to 0.35 V, which gives 102.6 kHz to 106.3 kHz. Recovery at tt is 18.5 us on transistors,
+       because int2's clamps across the whole Rz and C2 branch let C2 wind up. Clamping C2 alone
+       is the next step.
      - ``startup`` bench at every corner in CI (rows ``startup`` and ``overload_recovery``),
        row ``pop`` over the ten mismatch samples, unity-gain frequency printed by ``model``.
    * - R19

@@ -318,8 +318,10 @@ The edge probes of the first whole circuit held every run at reltol 1e-4, but as
 they cut trtol to 1, and idle at tt cost about 6,400 Newton iterations a simulated microsecond.
 The step hint replaces them. All runs below are the idle deck, 41 us with EN at 1 us, on the
 schematic with the analog decoupling in place, one ngspice thread each, eight runs sharing the
-machine, so the CPU seconds are those of a loaded machine. Each run is one sample of an erratic
-process, so a stop proves a setting weak and a run to the end proves little alone.
+machine, so the CPU seconds are those of a loaded machine. A given deck stops at the same time in
+every run (the idle bench stopped sample 2 at 9.26294 us exactly as the sweep did), but any change
+of the circuit, the deck or a pause moves the stops, so a stop proves a setting weak and a run to
+the end proves little alone.
 
 ============================================================ =========================================
 Setting                                                      Result
@@ -329,8 +331,8 @@ edge probes, trtol 1, no hint (as landed)                    tt to the end, 6,39
 no probes, no hint, trtol 7                                  tt stop at 9.25 us
 hint tanh(x/5 mV) on the first-stage difference x, no        ss_cold to the end in 676 s (3,680
 probes, trtol 7                                              iterations a us over the whole run);
-                                                             tt slower than as landed (over 25
-                                                             minutes), stopped by hand
+                                                             tt slower than as landed, ended
+                                                             unfinished after 30 minutes
 the same hint 2 V above ground                               first 5 us over 5 minutes at tt
 the same, held flat while EN is low                          tt and ff_cold past 35 us, then ff_cold
                                                              stop at 37.7 us; ss_cold stop at
@@ -342,7 +344,18 @@ the same, 10 ns largest step                                 tt stop at 8.73 us
 the same with the edge probes and xtrtol 7                   ss_cold stop at 8.75 us
 hint centred on zero, held flat while EN is low              ss_cold and ss_hot to the end, 4,030
                                                              and 3,940 iterations a us after
-                                                             settling (chosen, see the sweep)
+                                                             settling; in the sweep every corner
+                                                             and seven samples to the end, samples
+                                                             2, 4 and 8 stopped (9.26 us, 35.75 us,
+                                                             9.74 us); the delay deck stopped at
+                                                             ss_cold (66.97 us)
+edge probes and trtol 1, no hint, sample 2, with and         stop at 12.24 us and 12.25 us
+without the analog decoupling
+the same hint and sample 2 with the integrators as they      stop at 17.25 us (sample 8 at 21.75 us)
+stood before the settling change
+sin(x/2 mV) exp(-(x/20 mV)^2), held flat while EN is low     samples 2 and 8 to the end, 5,360 and
+                                                             5,340 iterations and 1,660 points a us
+                                                             over the whole run (chosen)
 ============================================================ =========================================
 
 - **Hint near zero.** Near zero charge the truncation tolerance of the hint's capacitor falls to
@@ -351,6 +364,13 @@ hint centred on zero, held flat while EN is low              ss_cold and ss_hot 
 - **Hint lifted to 2 V.** The lift made the tolerance a hundred times looser at the crossing. At the
   ss_cold stop the accepted steps were still 1.4 ns to 2 ns while the comparator's output-stage
   input slewed at 0.1 V/ns and the output had just started to move, so the lift was removed.
+- **Why the tanh hint stopped.** A record of sample 2 up to its stop shows the last accepted step
+  at 4.3 ns, while the first-stage difference x moved from -22 mV to -12.7 mV at 2.2 mV/ns and the
+  input of the comparator's output stage had already left its rail (25 mV, then 98 mV). The tanh
+  of 5 mV was still within 1.2 % of its rail, so it did not shorten that step, and the next one
+  diverged. The output stage starts to move about 20 mV before the first stage crosses, so the
+  hint must hold the steps short over a few tens of millivolts of x, not a few. A sine of x under
+  a Gaussian window does that, at the cost of about 40 % more iterations than the tanh.
 - **Where the points go.** With the zero-centred hint about 870 points a microsecond are accepted
   at ss_cold after settling: about 280 at each comparator edge, most of them 10 ps to 20 ps steps
   while the legs and their drivers switch, about 80 at each CLKC edge and 160 in the 5 ns steps

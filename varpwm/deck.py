@@ -3,6 +3,9 @@
 import re
 import subprocess
 
+USAGE = {"Total analysis time (seconds)": "cpu_s", "Transient timepoints": "points",
+         "Rejected timepoints": "rejected", "Transient iterations": "iterations"}
+
 
 def body(bench, root):
     """The bench deck without its title, includes and .end, with its .inc files written out."""
@@ -31,3 +34,14 @@ def run_deck(folder, name, text):
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     return done
+
+
+def usage(text):
+    """CPU seconds, timepoints, rejections and iterations from the output of rusage."""
+    values = {}
+    for label, name in USAGE.items():
+        match = re.search(rf"(?m)^{re.escape(label)}\s*=\s*(\S+)", text)
+        if not match:
+            raise ValueError(f"no '{label}' in the rusage output")
+        values[name] = float(match[1])
+    return values

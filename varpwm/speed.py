@@ -6,12 +6,10 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .deck import body, run_deck, whole_deck
+from .deck import body, run_deck, usage, whole_deck
 from .post import MEASURE
 
 SPAN = 20e-6                       # measured after settling
-FIGURES = {"Total analysis time (seconds)": "cpu_s", "Transient timepoints": "points",
-           "Rejected timepoints": "rejected", "Transient iterations": "iterations"}
 
 # LANDED SETTINGS
 # The benches as they stood before the step hint: digital probes on the comparator output and the
@@ -51,16 +49,8 @@ def parse(log):
     parts = re.split(r"(?m)^== (settled|end)\s*$", log)
     if len(parts) != 5:
         raise ValueError("the run did not reach both pauses")
-    found = []
-    for part in (parts[2], parts[4]):
-        values = {}
-        for label, name in FIGURES.items():
-            match = re.search(rf"(?m)^{re.escape(label)}\s*=\s*(\S+)", part)
-            if not match:
-                raise ValueError(f"no '{label}' in the rusage output")
-            values[name] = float(match[1])
-        found.append(values)
-    return {name: (found[0][name], found[1][name]) for name in FIGURES.values()}
+    settled, end = usage(parts[2]), usage(parts[4])
+    return {name: (settled[name], end[name]) for name in settled}
 
 
 def per_us(figures):

@@ -6,12 +6,10 @@ import re
 import sys
 from pathlib import Path
 
-from .deck import body, run_deck, whole_deck
+from .deck import body, run_deck, usage, whole_deck
 
 STOP = {"idle": 41e-6, "bridge": 100e-6}
 TRAN = {"idle": ".tran 1n {stop} 0 5n", "bridge": ".tran 20p {stop} 0 1n"}
-USAGE = {"Total analysis time (seconds)": "cpu_s", "Transient timepoints": "points",
-         "Rejected timepoints": "rejected", "Transient iterations": "iterations"}
 
 
 class SweepError(Exception):
@@ -41,12 +39,10 @@ def setting(deck):
 
 def parse(log, stop):
     """End time, whether the run stopped, and its cost, from an ngspice log."""
-    usage = {}
-    for label, name in USAGE.items():
-        match = re.search(rf"(?m)^{re.escape(label)}\s*=\s*(\S+)", log)
-        if not match:
-            raise SweepError(f"no '{label}' in the log")
-        usage[name] = float(match[1])
+    try:
+        cost = usage(log)
+    except ValueError as error:
+        raise SweepError(str(error)) from None
     halted = re.search(r"(?i)timestep too small; time = (\S+?),", log)
     if halted:
         end, stopped = float(halted[1]), True
@@ -55,9 +51,9 @@ def parse(log, stop):
     else:
         end, stopped = stop, False
     span_us = end * 1e6
-    return {"end_us": span_us, "stopped": stopped, "points_per_us": usage["points"] / span_us,
-            "iterations_per_us": usage["iterations"] / span_us, "rejected_per_us": usage["rejected"] / span_us,
-            "cpu_s_per_us": usage["cpu_s"] / span_us}
+    return {"end_us": span_us, "stopped": stopped, "points_per_us": cost["points"] / span_us,
+            "iterations_per_us": cost["iterations"] / span_us, "rejected_per_us": cost["rejected"] / span_us,
+            "cpu_s_per_us": cost["cpu_s"] / span_us}
 
 
 def run(bench):

@@ -1,0 +1,34 @@
+import pytest
+
+from varpwm import speed
+
+USAGE = """Total analysis time (seconds) = {cpu}
+Transient timepoints = {points}
+Rejected timepoints = {rejected}
+Transient iterations = {iterations}
+"""
+
+
+def log(settled, end):
+    return "== settled\n" + USAGE.format(**settled) + "== end\n" + USAGE.format(**end)
+
+
+def test_cost_after_settling_is_taken_between_the_pauses():
+    figures = speed.per_us(speed.parse(log(dict(cpu=100, points=20000, rejected=5000, iterations=60000),
+                                           dict(cpu=340, points=42000, rejected=10000, iterations=128000))))
+    assert figures["s_per_us"] == pytest.approx(12.0)
+    assert figures["points_per_us"] == pytest.approx(1100.0)
+    assert figures["rejected_per_us"] == pytest.approx(250.0)
+    assert figures["iterations_per_us"] == pytest.approx(3400.0)
+    assert figures["settling_cpu_s"] == pytest.approx(100.0)
+
+
+def test_run_that_stopped_before_the_end_fails():
+    with pytest.raises(ValueError, match="both pauses"):
+        speed.parse("== settled\n" + USAGE.format(cpu=1, points=1, rejected=0, iterations=3))
+
+
+def test_landed_settings_put_back_the_probes_without_the_hint():
+    text = speed.landed("bhint hint 0 v=tanh(v(a))\n+ *2\nchint hint 0 100p\nxdut a b varpwm\n")
+    assert "hint" not in text and "xdut a b varpwm" in text
+    assert "abridge_guard" in text and ".option xtrtol=1" in text
