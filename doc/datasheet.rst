@@ -54,42 +54,49 @@ Figures
 -------
 
 Every figure below comes from the schematic with the kit's corner models, from ``signoff run
-signoff/varpwm.toml`` in the CI run on commit 7bfd73b. No figure comes from an extracted layout
-yet. The edge-delay spread is taken on the schematic of pwm_core, which is not
-drawn yet.
+signoff/varpwm.toml`` in a run of ``.ci/run`` on commit 637f2c1. No figure comes from an extracted
+layout yet. The edge-delay spread is taken on the schematic of pwm_core, which is not drawn yet.
 
 =============================== ================== ========= ========= ========= =========
 Figure                          Limit              tt        ss_hot    ss_cold   ff_cold
 =============================== ================== ========= ========= ========= =========
-Input noise, 20 Hz-20 kHz       at most 12 uVrms   9.32      10.77     8.98      8.12
-int1 phase margin, dm / cm      55 / 45 deg        90 / 71   92 / 73   100 / 77  86 / 68
-int2 phase margin, dm / cm      55 / 45 deg        85 / 78   87 / 80   90 / 84   82 / 77
+Input noise, 20 Hz-20 kHz       at most 12 uVrms   9.34      10.79     9.00      8.14
+int1 phase margin, dm / cm      55 / 45 deg        89 / 71   91 / 73   100 / 78  85 / 68
+int2 phase margin, dm / cm      55 / 45 deg        82 / 79   85 / 80   86 / 84   79 / 77
 Carrier start-up                at most 20 us      9         9         9         9
 Carrier servo overshoot         at most 25 %       9.9       9.9       10.0      10.2
 Comparator delay                at most 5 ns       4.08      4.20      4.64      4.34
 Bridge dead time (25 mA)        at most 3 ns       1.61      2.00      1.95      1.43
 Bridge edge, 10 % to 90 %       0.5 ns to 2 ns     0.57-1.00 0.63-1.11 0.62-1.15 0.54-0.70
 Bridge supply bounce            at most 0.1 V      0.034     0.025     0.025     0.051
-Bridge device stress            at most 1.65 V     1.35      1.42      1.47      1.44
+Bridge device stress            at most 1.65 V     1.34      1.42      1.47      1.44
 Release after EN                8 CLKC periods     8         8         8         8
-Edge-delay spread               at most 2 ns       0.22      0.14      0.17      0.28
+Edge-delay spread               at most 2 ns       0.20      0.14      0.16      0.28
 Device stress, +-90 % input     at most 1.65 V     1.46      1.58      1.63      1.52
-Supply bounce, +-90 % input     at most 0.1 V      0.053     0.047     0.046     0.067
-Efficiency at 10 mW             at least 78 %      88.3      87.4      88.2      87.4
-Idle supply current             at most 1.2 mA     0.722
-Output offset, ten samples      at most 5 mV       0.01-1.25
-Pop, ten samples                at most 20 mV      6.5-31.6
+Supply bounce, +-90 % input     at most 0.1 V      0.053     0.047     0.046     0.066
+VDD bounce, +-90 % input        at most 10 mV      0.91      0.59      0.59      1.26
+Efficiency at 10 mW             at least 78 %      88.3      87.4      88.3      87.3
+VDD bounce at 10 mW             at most 10 mV      0.84      0.55      0.58      1.26
+Idle supply current             at most 1.2 mA     0.724
+Output offset, ten samples      at most 5 mV       0.05-1.36
+Pop, ten samples                at most 20 mV      6.2-30.2
+Start-up to 1 %                 at most 50 us      16.5      none      none      16.5
+Overload recovery to 1 %        at most 20 us      18.5      none      none      15.5
+Pop at EN low and high again    at most 20 mV      0.8 / 3.6 none      none      2.9 / 3.6
 =============================== ================== ========= ========= ========= =========
 
-The carrier start-up includes the eight periods of hold. Idle and efficiency are measured 25 us
-after EN, because the release transient decays with the loop's slowest pole, about 2.2 us at tt
-and 5 us at ss_cold as read from the records. The pop, the largest ten-period mean of the output after EN with zero input,
-misses its limit in four of the ten mismatch samples. After release the loop filter has to take
-up the offsets of the comparator and the carrier, and the loop overshoots while it does. Without
-mismatch the pop is 5.2 mV.
+The carrier start-up includes the eight periods of hold. Idle, efficiency and every step of the
+delay bench are measured from 25 us after EN or later. The pop, the largest ten-period mean of the
+output after EN with zero input, misses its limit in three of the ten mismatch samples. After
+release the loop filter has to take up the offsets of the comparator and the carrier, and the
+loop overshoots while it does. Without mismatch the pop is 5.0 mV. The start-up bench prints no
+figure at ss_hot and ss_cold, because 15 us to 25 us after the 1.5 x full-scale overload the
+output is still 20 mV to 26 mV below twice the input. int2's clamps hold the whole Rz and C2
+branch, so C2 winds up during the overload and the loop needs longer to unwind it.
 
 Efficiency against load power comes from four whole-circuit runs at tt with 0.05 V to 0.3 V of DC
-input (``make curves``, schematic). The load power includes the carrier ripple in the receiver,
+input (``make curves`` on commit 7bfd73b, schematic, before the integrator and decoupling changes,
+and not run again since). The load power includes the carrier ripple in the receiver,
 which is why the lowest point carries 0.86 mW for 0.1 V of output.
 
 ============================ ======= ======= ======= =======
@@ -107,39 +114,42 @@ fundamental 0.28 % apart between the two half periods, where it allows 0.03 %.
 
 .. image:: tone_tt.png
 
-The test count, DC transfer, tone THD, start-up, recovery and the model agreement are not
-measured in CI, because the whole-circuit transient costs about 25 s to 45 s of CPU a simulated microsecond. The crossed
-corners of the block benches are in the crossed-corner note.
+The test count, the DC transfer and the model agreement are not measured in CI, because the
+count and agree benches would add about 4.5 and 1.7 CPU hours of whole-circuit transient at about
+25 s of CPU a simulated microsecond. The crossed corners of the block benches are in the
+crossed-corner note.
 
 From the model
 ~~~~~~~~~~~~~~
 
 These figures come from the real-number model of the loop, whose coefficients the ``model`` bench
-measures at each corner with block benches on the schematic (``signoff run`` in the CI run on
-commit 7bfd73b). THD+N is taken at 1 kHz and -3 dBFS from 20 Hz to 20 kHz, with the input noise
-of int1's .noise run as seeded samples.
+measures at each corner with block benches on the schematic (``signoff run`` in the run of
+``.ci/run`` on commit 637f2c1). THD+N is taken at 1 kHz and -3 dBFS from 20 Hz to 20 kHz, with the
+input noise of int1's .noise run as seeded samples.
 
 =============================== ================== ========= ========= ========= =========
 Figure                          Limit              tt        ss_hot    ss_cold   ff_cold
 =============================== ================== ========= ========= ========= =========
-THD+N                           at most -70 dB     -87.4     -85.1     -87.0     -88.9
-THD alone                                          -96.6     -90.3     -92.8     -102.4
-Input noise in the record       uVrms              8.97      10.42     8.65      7.83
-Gain, output over input                            1.995     1.995     1.995     1.994
-Loop phase margin               at least 45 deg    68.7      70.7      71.3      65.9
-Unity-gain frequency            kHz                97.7      95.4      95.2      99.9
+THD+N                           at most -70 dB     -87.1     -84.8     -86.4     -88.8
+Loop phase margin               at least 45 deg    69.7      70.9      71.9      67.5
+Unity-gain frequency            kHz                105.0     103.6     102.6     106.3
 =============================== ================== ========= ========= ========= =========
+
+The model clamps int2's output, while the circuit clamps the whole Rz and C2 branch, so the model
+does not show the slow recovery after an overload that the start-up bench finds.
 
 The model's THD+N is set by the input noise down to about -3 dBFS. Against frequency it rises
 above 2 kHz, where the loop gain falls and the third harmonic grows, to -67.4 dB at 6 kHz and
 -3 dBFS, and drops back to the noise once the third harmonic leaves the band above 6.7 kHz
-(``make curves``, model with the tt coefficients).
+(``make curves`` on commit 7bfd73b, model with the tt coefficients of that commit, before the
+integrator change, and not run again since).
 
 .. image:: thd_n_tt.png
 
 The agree bench compares the model with the whole transistor circuit on a 10 kHz tone at
 -6 dBFS. It runs 74 us of the whole circuit, which CI can't hold, so CI cuts it and its row
-stands in the pending list. It was run by hand with the agree_full bench, which ``make agree`` runs.
+stands in the pending list. It was last run to its end with the agree_full bench, which
+``make agree`` runs, on the integrators as they stood before the settling change.
 
 ========== ========== ================= ================= ========== ==============
 Corner     Commit     Transistors (V)   Model (V)         Difference CPU, whole

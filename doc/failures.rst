@@ -308,8 +308,15 @@ Settling and overload recovery
   end of the overload, still rising). int1 then slews about 1 V through the larger C1 and
   overshoots, and the undershoot decays with the slow closed-loop pair at about 0.26 per us. The
   model clamps int2's output and leaves C2 near zero, so it predicted 8 us and 3.8 mV and can't be
-  used to size for recovery until its clamp matches the circuit. Still open: clamping C2 alone
-  (clamps to the zero node) is the next circuit step.
+  used to size for recovery until its clamp matches the circuit. In the CI run on commit 637f2c1
+  recovery took 15.5 us at ff_cold, and at ss_hot and ss_cold the output was still 20 mV and
+  26 mV low 15 us to 25 us after the overload, so the bench printed no figure there. Still open:
+  clamping C2 alone (clamps to the zero node) is the next circuit step.
+- **Pop over mismatch, third attempt.** With the cells above the pop at tt is 5.0 mV without
+  mismatch and 6.2 mV to 30.2 mV over the ten samples (``idle``, schematic), with samples 1, 3 and
+  5 above 20 mV, against 7.3 mV to 31.6 mV before. The faster loop did not lower the worst samples,
+  so the pop stays pending until the comparator and carrier offsets that the loop must take up
+  after release are smaller.
 
 Step hint and solver settings
 -----------------------------

@@ -28,6 +28,13 @@ def test_run_that_stopped_before_the_end_fails():
         speed.parse("== settled\n" + USAGE.format(cpu=1, points=1, rejected=0, iterations=3))
 
 
+def test_run_that_stopped_fails_even_with_both_pauses():
+    text = log(dict(cpu=100, points=5000, rejected=900, iterations=40000),
+               dict(cpu=101, points=5001, rejected=901, iterations=40100))
+    with pytest.raises(ValueError, match="stopped at 12.247 us"):
+        speed.parse("doAnalyses: TRAN:  Timestep too small; time = 1.22469e-05, timestep = 6.25e-21\n" + text)
+
+
 def test_landed_settings_put_back_the_probes_without_the_hint():
     text = speed.landed("bhint hint 0 v=tanh(v(a))\n+ *2\nchint hint 0 100p\nxdut a b varpwm\n")
     assert "hint" not in text and "xdut a b varpwm" in text

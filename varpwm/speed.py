@@ -46,6 +46,9 @@ rusage time tranpoints rejected traniter
 
 def parse(log):
     """Figures at the two pauses, as {figure: (at settling, at the end)}."""
+    halted = re.search(r"(?i)timestep too small; time = (\S+?),", log)
+    if halted:
+        raise ValueError(f"the run stopped at {float(halted[1]) * 1e6:.3f} us")
     parts = re.split(r"(?m)^== (settled|end)\s*$", log)
     if len(parts) != 5:
         raise ValueError("the run did not reach both pauses")

@@ -134,44 +134,51 @@ yet.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/varpwm.toml` in the CI run on commit 7bfd73b
-(77 minutes of wall time and 475 CPU minutes on eight cores, with two other simulations running
-alongside; SIGNOFF OPEN with 34 of 45 spec items passed and all three planted faults caught). The
-CI run on commit 65ae921 (67 minutes and 468 CPU minutes) gave the same figures and verdict. The
-transistor figures are on the schematic with the kit's corner models. THD+N and the loop phase
-margin come from the model, with coefficients from block benches on the schematic at each corner.
-The counter's figures come from its RTL and its routed layout. None comes from an extracted
-analog layout.
+Every figure below comes from `signoff run signoff/varpwm.toml` in a run of `.ci/run` on a clean
+clone of commit 637f2c1, with a read-only copy of the shared folder beside it and an empty HOME
+(TONE_CPU). The commits after it change documents, tests, `make speed` and `signoff/pending`, and no
+circuit, bench deck or bench script that signoff runs. The transistor figures are on the schematic
+with the kit's corner models. THD+N, the loop phase margin and the unity-gain frequency come from
+the model, with coefficients from block benches on the schematic at each corner. The counter's
+figures come from its RTL and its routed layout. None comes from an extracted analog layout.
 
 | Row | Bench | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| noise (uVrms) | noise | at most 12 | 9.32 | 10.77 | 8.98 | 8.12 |
-| int1_dm_pm (deg) | int1_loop | at least 55 | 90.0 | 91.8 | 100.3 | 86.2 |
-| int1_cm_pm (deg) | int1_loop | at least 45 | 70.9 | 72.7 | 77.5 | 68.0 |
-| int2_dm_pm (deg) | int2_loop | at least 55 | 85.0 | 87.4 | 89.7 | 81.6 |
-| int2_cm_pm (deg) | int2_loop | at least 45 | 78.4 | 79.6 | 83.8 | 76.5 |
+| noise (uVrms) | noise | at most 12 | 9.34 | 10.79 | 9.00 | 8.14 |
+| int1_dm_pm (deg) | int1_loop | at least 55 | 89.0 | 90.9 | 99.6 | 85.1 |
+| int1_cm_pm (deg) | int1_loop | at least 45 | 71.3 | 73.2 | 77.8 | 68.4 |
+| int2_dm_pm (deg) | int2_loop | at least 55 | 82.1 | 84.9 | 85.8 | 78.5 |
+| int2_cm_pm (deg) | int2_loop | at least 45 | 78.6 | 79.8 | 83.9 | 76.6 |
 | carrier_overshoot (%) | carrier | at most 25 | 9.9 | 9.9 | 10.0 | 10.2 |
 | carrier_startup (us) | carrier | at most 20 | 9 | 9 | 9 | 9 |
 | comparator_delay (ns, project) | pwm_cmp | at most 5 | 4.08 | 4.20 | 4.64 | 4.34 |
 | dead_time (ns, project) | bridge | at most 3 | 1.61 | 2.00 | 1.95 | 1.43 |
 | supply_bounce_bridge (V, project) | bridge | at most 0.1 | 0.034 | 0.025 | 0.025 | 0.051 |
-| device_stress_bridge (V, project) | bridge | at most 1.65 | 1.35 | 1.42 | 1.47 | 1.44 |
+| device_stress_bridge (V, project) | bridge | at most 1.65 | 1.34 | 1.42 | 1.47 | 1.44 |
 | edge_time_max (ns, project) | bridge | at most 2 | 1.00 | 1.11 | 1.15 | 0.70 |
 | edge_time_min (ns, project) | bridge | at least 0.5 | 0.57 | 0.63 | 0.62 | 0.54 |
 | sequencer_release (periods, project) | sequencer | exactly 8 | 8 | 8 | 8 | 8 |
 | sequencer_stop (ns, project) | sequencer | at most 1000 | 900.6 | 900.9 | 900.8 | 900.4 |
-| edge_delay_spread (ns) | delay | at most 2 (stretch 0.5) | 0.22 | 0.14 | 0.17 | 0.28 |
+| edge_delay_spread (ns) | delay | at most 2 (stretch 0.5) | 0.20 | 0.14 | 0.16 | 0.28 |
 | device_stress_delay (V, project) | delay | at most 1.65 | 1.46 | 1.58 | 1.63 | 1.52 |
-| supply_bounce_delay (V, project) | delay | at most 0.1 | 0.053 | 0.047 | 0.046 | 0.067 |
-| efficiency (%) | efficiency | at least 78 | 88.3 | 87.4 | 88.2 | 87.4 |
+| supply_bounce_delay (V, project) | delay | at most 0.1 | 0.053 | 0.047 | 0.046 | 0.066 |
+| vdd_bounce_delay (mV, project) | delay | at most 10 | 0.91 | 0.59 | 0.59 | 1.26 |
+| efficiency (%) | efficiency | at least 78 | 88.3 | 87.4 | 88.3 | 87.3 |
 | supply_bounce_efficiency (V, project) | efficiency | at most 0.1 | 0.035 | 0.026 | 0.025 | 0.051 |
+| vdd_bounce_efficiency (mV, project) | efficiency | at most 10 | 0.84 | 0.55 | 0.58 | 1.26 |
 | device_stress_efficiency (V, project) | efficiency | at most 1.65 | 1.35 | 1.42 | 1.48 | 1.44 |
-| idle_current (mA) | idle | at most 1.2 | 0.722 | | | |
-| offset (mV), ten samples at tt | idle | at most 5 | 0.01 to 1.25 | | | |
-| pop (mV, project), ten samples at tt | idle | at most 20 | **6.5 to 31.6** | | | |
-| thd_n (dB), model | model | at most -70 (stretch -80) | -87.4 | -85.1 | -87.0 | -88.9 |
-| loop_pm (deg), model | model | at least 45 | 68.7 | 70.7 | 71.3 | 65.9 |
-| unity-gain frequency (kHz), model | model | | 97.7 | 95.4 | 95.2 | 99.9 |
+| idle_current (mA) | idle | at most 1.2 | 0.724 | | | |
+| offset (mV), ten samples at tt | idle | at most 5 | 0.05 to 1.36 | | | |
+| pop (mV, project), ten samples at tt | idle | at most 20 | **6.2 to 30.2** | | | |
+| startup (us) | startup | at most 50 | 16.5 | **none** | **none** | 16.5 |
+| overload_recovery (us) | startup | at most 20 | 18.5 | **none** | **none** | 15.5 |
+| pop_en_fall / pop_en_rise_again (mV, project) | startup | at most 20 | 0.80 / 3.56 | **none** | **none** | 2.88 / 3.65 |
+| supply_bounce_overload (V, project) | startup | at most 0.1 | 0.068 | **none** | **none** | 0.081 |
+| device_stress_overload (V, project) | startup | at most 1.65 | 1.537 | **none** | **none** | 1.575 |
+| tone_thd (dB) | tone | at most -50 | TONE_FIGURE | | | |
+| thd_n (dB), model | model | at most -70 (stretch -80) | -87.1 | -84.8 | -86.4 | -88.8 |
+| loop_pm (deg), model | model | at least 45 | 69.7 | 70.9 | 71.9 | 67.5 |
+| unity-gain frequency (kHz), model | model | | 105.0 | 103.6 | 102.6 | 106.3 |
 | logic_bench (failures) | logic | 0 | 0 | | | |
 | logic_reset (unknown outputs) | logic | 0 | 0 | | | |
 | slack_setup_slow / slack_hold_slow (ns) | flow | at least 0 | 4.875 / 0.397 | | | |
@@ -179,20 +186,22 @@ analog layout.
 | route_violations | flow | 0 | 0 | | | |
 
 The edge-delay spread is taken on the schematic of pwm_core, which is not drawn yet. The carrier
-start-up includes the eight periods of hold, in which the servo runs without its filter. Idle and
-efficiency take their two 5 us windows 25 us after EN, because the release transient decays with the
-loop's slowest pole (about 2.2 us at tt and 5 us at ss_cold, read from the records). The pop misses
-its limit in four of the ten mismatch samples: after release the loop filter has to take up the
-offsets of the comparator and the carrier, and the loop overshoots while it does. Without mismatch
-it is 5.2 mV.
+start-up includes the eight periods of hold, in which the servo runs without its filter. Idle,
+efficiency and each step of the delay bench are measured from 25 us after EN or later. The analog
+decoupling holds on-chip VDD to VSS within 1.3 mV of the pad supply at every corner, and the idle
+current is 0.724 mA against 0.722 mA without it (CI run on commit 7bfd73b). The pop misses its
+limit in three of the ten mismatch samples, because after release the loop filter has to take up
+the offsets of the comparator and the carrier and the loop overshoots while it does. Without
+mismatch it is 5.0 mV. At ss_hot and ss_cold the startup bench prints no figure, because 15 us to
+25 us after the overload the output still sits 20 mV to 26 mV below twice the input, which its
+final check does not allow.
 
-The count, tone, startup and agree benches exist but are cut at one minute in CI, because at
-about 25 s to 45 s of CPU a simulated microsecond they would need about 40, 55, 45 and 55 minutes
-a run. Run by hand at tt, the agree_full bench (what `make agree` runs) on commit 3799afc gave
-0.023 dB between the fundamentals of the transistors and the model (0.44972 V against 0.45089 V,
-limit 0.3 dB, 49 minutes of CPU for the transistor run), on commit 65ae921 at ss_hot 0.052 dB, and `make tone` on commit 7bfd73b gave
--54.4 dB of THD but no figure from its settling check (see the datasheet). Every unmet or unmeasured row and the drawn pwm_core with its
-layout fault are listed in `signoff/pending`, which CI prints.
+The count and agree benches are cut at one minute in CI. They run the whole circuit for 75 us
+(twelve times) and 74 us (four times), at about 25 s of CPU a simulated microsecond, which CI
+can't hold next to the other whole-circuit runs. `make count` and `make agree` run them to their
+end. The agree bench was last run to its end on commit 3799afc at tt (0.023 dB) and 65ae921 at
+ss_hot (0.052 dB), before the integrator and decoupling changes. Every unmet or unmeasured row
+and the drawn pwm_core with its layout fault are listed in `signoff/pending`, which CI prints.
 
 ## Tools
 
@@ -215,10 +224,12 @@ The tests, then the whole sign-off run (the CI's test command):
     make check
 
 `make model CORNER=ss_hot` runs the block benches and the model at one corner, `make agree` the
-agreement bench with its whole 74 us transistor run, `make logic` and `make flow` the counter's
-benches and flow, and `make curves` the datasheet's THD+N and efficiency plots.
-`make tables` regenerates the sizing tables in design/tables/ from ngspice sweeps at every corner,
-and `make bench BENCH=noise CORNER=ss_hot` runs one bench at one corner. `make speed` prints the
-CPU seconds per simulated microsecond of idle and count at tt after settling, with timepoints,
-rejections and iterations. `make crossed` runs every block bench at seven crossed corners outside
-the locked ones and writes doc/crossed_corners.rst.
+agreement bench with its whole 74 us transistor run, `make count CORNER=tt` the count bench to
+its end at the three DC inputs, `make logic` and `make flow` the counter's benches and flow, and
+`make curves` the datasheet's THD+N and efficiency plots. `make tables` regenerates the sizing
+tables in design/tables/ from ngspice sweeps at every corner, and `make bench BENCH=noise
+CORNER=ss_hot` runs one bench at one corner. `make speed` runs idle with the earlier edge-probe
+settings, idle with the step hint and count side by side at tt, and prints the CPU seconds,
+timepoints, rejections and Newton iterations a simulated microsecond of each after settling.
+`make sweep` runs the robustness sweep and writes doc/sweep.rst. `make crossed` runs every block
+bench at seven crossed corners outside the locked ones and writes doc/crossed_corners.rst.
