@@ -110,12 +110,14 @@ Efficiency (%)               56.5    77.3    88.3    90.9
 A 10 kHz tone at -1 dBFS through the whole circuit at tt (``make tone`` on commit 7bfd73b,
 schematic, 121 us) gives -54.4 dB of THD in the spectrum of its last tone period, against the
 tone_thd row's -50 dB. The row still has no figure, because the bench's settling check found the
-fundamental 0.28 % apart between the two half periods, where it allows 0.03 %.
+fundamental 0.28 % apart between the two half periods, where it allows 0.03 %. In CI on commit
+637f2c1 the same bench ran to its end on the present circuit and found 0.25 %, so the difference
+does not follow the loop's settling. The plot is from commit 7bfd73b.
 
 .. image:: tone_tt.png
 
 The test count, the DC transfer and the model agreement are not measured in CI, because the
-count and agree benches would add about 4.5 and 1.7 CPU hours of whole-circuit transient at about
+count and agree benches would add about 6 and 2 CPU hours of whole-circuit transient at about
 25 s of CPU a simulated microsecond. The crossed corners of the block benches are in the
 crossed-corner note.
 

@@ -312,6 +312,10 @@ Settling and overload recovery
   recovery took 15.5 us at ff_cold, and at ss_hot and ss_cold the output was still 20 mV and
   26 mV low 15 us to 25 us after the overload, so the bench printed no figure there. Still open:
   clamping C2 alone (clamps to the zero node) is the next circuit step.
+- **Tone settling check.** The tone bench fits the fundamental over each half of its 100 us
+  window and wants the two within a tenth of the THD limit (0.03 %). It found 0.28 % on commit
+  7bfd73b and 0.25 % on commit 637f2c1 (0.79607 V then 0.79805 V), although the loop's settling
+  changed between them, so the check may be measuring the fit rather than the loop. Not resolved.
 - **Pop over mismatch, third attempt.** With the cells above the pop at tt is 5.0 mV without
   mismatch and 6.2 mV to 30.2 mV over the ten samples (``idle``, schematic), with samples 1, 3 and
   5 above 20 mV, against 7.3 mV to 31.6 mV before. The faster loop did not lower the worst samples,

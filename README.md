@@ -136,7 +136,9 @@ yet.
 
 Every figure below comes from `signoff run signoff/varpwm.toml` in a run of `.ci/run` on a clean
 clone of commit 637f2c1, with a read-only copy of the shared folder beside it and an empty HOME
-(TONE_CPU). The commits after it change documents, tests, `make speed` and `signoff/pending`, and no
+(95 minutes of wall time and 558 CPU minutes on eight cores, with other simulations running
+alongside for part of it; SIGNOFF OPEN with 36 of 47 spec items passed and all three planted faults
+caught). The commits after it change documents, tests, `make speed` and `signoff/pending`, and no
 circuit, bench deck or bench script that signoff runs. The transistor figures are on the schematic
 with the kit's corner models. THD+N, the loop phase margin and the unity-gain frequency come from
 the model, with coefficients from block benches on the schematic at each corner. The counter's
@@ -175,7 +177,7 @@ figures come from its RTL and its routed layout. None comes from an extracted an
 | pop_en_fall / pop_en_rise_again (mV, project) | startup | at most 20 | 0.80 / 3.56 | **none** | **none** | 2.88 / 3.65 |
 | supply_bounce_overload (V, project) | startup | at most 0.1 | 0.068 | **none** | **none** | 0.081 |
 | device_stress_overload (V, project) | startup | at most 1.65 | 1.537 | **none** | **none** | 1.575 |
-| tone_thd (dB) | tone | at most -50 | TONE_FIGURE | | | |
+| tone_thd (dB) | tone | at most -50 | **none** | | | |
 | thd_n (dB), model | model | at most -70 (stretch -80) | -87.1 | -84.8 | -86.4 | -88.8 |
 | loop_pm (deg), model | model | at least 45 | 69.7 | 70.9 | 71.9 | 67.5 |
 | unity-gain frequency (kHz), model | model | | 105.0 | 103.6 | 102.6 | 106.3 |
@@ -194,7 +196,10 @@ limit in three of the ten mismatch samples, because after release the loop filte
 the offsets of the comparator and the carrier and the loop overshoots while it does. Without
 mismatch it is 5.0 mV. At ss_hot and ss_cold the startup bench prints no figure, because 15 us to
 25 us after the overload the output still sits 20 mV to 26 mV below twice the input, which its
-final check does not allow.
+final check does not allow. The tone bench prints no figure either, because its two half-period
+fits of the fundamental differ by 0.25 % where a tenth of the THD limit, 0.03 %, is allowed. The
+same difference was found with the integrators as they stood before, so it does not follow the
+loop's settling.
 
 The count and agree benches are cut at one minute in CI. They run the whole circuit for 75 us
 (twelve times) and 74 us (four times), at about 25 s of CPU a simulated microsecond, which CI
