@@ -119,7 +119,7 @@ one large step across the start of a comparator edge ends with 'timestep too sma
 in `benches/board.inc` guards against it. It is an isolated node with 100 pF on it that follows
 the difference x of the comparator's first-stage outputs as sin(x/2 mV) exp(-(x/20 mV)^2). It
 loads nothing, and within about 30 mV of every real crossing of the first stage, whatever the
-comparator's offset, its truncation error keeps the steps near a nanosecond or shorter. It
+comparator's offset, its truncation error keeps the steps short. It
 replaces the digital edge probes of the earlier benches, which cut trtol to 1.
 
 The robustness sweep (`make sweep`, table in doc/sweep.rst) runs the idle deck for 41 us at every
@@ -129,8 +129,12 @@ samples ran to the end at 3,500 to 4,000 Newton iterations a simulated microseco
 4 and 8 stopped. At the stop of sample 2 the last accepted step was 4.3 ns long while x moved from
 -22 mV to -12.7 mV and the comparator's output stage had already started to move, so that hint was
 too narrow. The same sample also stops with the earlier edge probes. With the present hint samples
-2 and 8 ran to the end at about 5,350 iterations a microsecond. The present hint has not been swept
-yet.
+2 and 8 ran to the end at about 5,350 iterations a microsecond, and in the CI run on commit 637f2c1
+every whole-circuit run that CI holds to its end (idle at tt and over the ten samples, efficiency
+and delay at every corner, startup at every corner and the tone) ran without a stop. The present
+hint has not been through `make sweep` yet. `make speed` at tt gives 5,650 iterations, 1,750
+timepoints and 23 s of CPU (loaded machine) a simulated microsecond after settling for idle, and
+the same for count, while the edge-probe settings it compares with now stop at 12.25 us.
 
 ## Results
 
