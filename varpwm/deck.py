@@ -45,3 +45,9 @@ def usage(text):
             raise ValueError(f"no '{label}' in the rusage output")
         values[name] = float(match[1])
     return values
+
+
+def stopped_at(text):
+    """Time in seconds at which ngspice gave up with 'timestep too small', or None if it did not."""
+    halted = re.search(r"(?i)timestep too small; time = (\S+?),", text)
+    return float(halted[1]) if halted else None

@@ -6,7 +6,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .deck import body, run_deck, usage, whole_deck
+from .deck import body, run_deck, stopped_at, usage, whole_deck
 from .post import MEASURE
 
 SPAN = 20e-6                       # measured after settling
@@ -46,9 +46,9 @@ rusage time tranpoints rejected traniter
 
 def parse(log):
     """Figures at the two pauses, as {figure: (at settling, at the end)}."""
-    halted = re.search(r"(?i)timestep too small; time = (\S+?),", log)
-    if halted:
-        raise ValueError(f"the run stopped at {float(halted[1]) * 1e6:.3f} us")
+    halted = stopped_at(log)
+    if halted is not None:
+        raise ValueError(f"the run stopped at {halted * 1e6:.3f} us")
     parts = re.split(r"(?m)^== (settled|end)\s*$", log)
     if len(parts) != 5:
         raise ValueError("the run did not reach both pauses")

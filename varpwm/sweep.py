@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from .deck import body, run_deck, usage, whole_deck
+from .deck import body, run_deck, stopped_at, usage, whole_deck
 
 STOP = {"idle": 41e-6, "bridge": 100e-6}
 TRAN = {"idle": ".tran 1n {stop} 0 5n", "bridge": ".tran 20p {stop} 0 1n"}
@@ -43,9 +43,9 @@ def parse(log, stop):
         cost = usage(log)
     except ValueError as error:
         raise SweepError(str(error)) from None
-    halted = re.search(r"(?i)timestep too small; time = (\S+?),", log)
-    if halted:
-        end, stopped = float(halted[1]), True
+    halted = stopped_at(log)
+    if halted is not None:
+        end, stopped = halted, True
     elif re.search(r"(?im)^\s*(error|fatal)", log):
         raise SweepError("ngspice reported an error other than a stop")
     else:
