@@ -12,7 +12,8 @@ vinn inn_src 0 sin({vdd/2} {-amplitude/2} 10k)
 ven en_src 0 pwl(0 0 1u 0 1.001u {vdd})
 
 .save v(outp) v(outn) v(clkc) v(inp) v(inn)
-.tran 1n 74u 0 5n
+* 52 carrier periods fitted from 25 us after EN
+.tran 1n 79u 0 5n
 
 .control
 run

@@ -12,7 +12,8 @@ vinn inn_src 0 sin({vdd/2} {-amplitude/2} 10k)
 ven en_src 0 pwl(0 0 1u 0 1.001u {vdd})
 
 .save v(outp) v(outn) v(clkc) v(inp) v(inn)
-.tran 1n 121u 0 5n
+* The window is one tone period from 40 us after EN, once the release transient has decayed.
+.tran 1n 141u 0 5n
 
 .control
 run

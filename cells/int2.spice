@@ -58,9 +58,8 @@ xmoff2 drain2 offgate vdd vdd sg13_lv_pmos w=1u l=0.13u
 .subckt int2_net inp inn outp outn gp gn sense hold vdd vss
 
 * R2 = 2 units of 200 kohm, Rz = 320 kohm
-* After an overload C2 holds the clamp voltage. int1 can cancel it through Rz only while
-* clamp x R2/Rz stays below int1's own clamp, so Rz is 0.8 R2. With Rz at 0.5 R2 the loop
-* model undershot by 50 mV and took 16 us to recover at tt.
+* Above int2's zero the loop's unity-gain frequency goes as Rz/(R2 C1), so Rz of 0.8 R2 with C1
+* of 2 x 15 pF puts it at 102.6 kHz to 106.3 kHz over the corners (loop model).
 xr2p1 inp in1 vss rppd w=0.5u l=97.8u b=3
 xr2p2 in1 gn vss rppd w=0.5u l=97.8u b=3
 xr2n1 inn in2 vss rppd w=0.5u l=97.8u b=3
@@ -83,13 +82,17 @@ xmhold_zero zero1 hold zero2 vss sg13_lv_nmos w=16u l=0.13u
 xmhold_inp inp hold gn vss sg13_lv_nmos w=16u l=0.13u
 xmhold_inn inn hold gp vss sg13_lv_nmos w=16u l=0.13u
 
-* Clamps across the whole feedback branch, gated by the opposite output. The 0.5 um channel has
-* a lower threshold than the minimum one, which puts the clamp near 0.35 V at tt instead of 0.44 V,
-* still above the 0.2 V that lf needs at full scale at ff.
-xmclampn1 gn outn outp vss sg13_lv_nmos w=1u l=0.5u
-xmclampp1 gn outn outp vdd sg13_lv_pmos w=2u l=0.5u
-xmclampn2 gp outp outn vss sg13_lv_nmos w=1u l=0.5u
-xmclampp2 gp outp outn vdd sg13_lv_pmos w=2u l=0.5u
+* Clamps across C2 alone, gated by the opposite output, so they turn on at the same differential
+* output but carry the input current around C2 only. Across the whole Rz and C2 branch they left
+* Rz without current and C2 charged to the clamp (383 mV after 20 us of overload, block transient
+* at tt), which int1 then had to cancel through Rz; across C2 it keeps 64 mV and Rz still carries
+* the current, so the output turns as soon as the input does. The 0.5 um channel has a lower
+* threshold than the minimum one, which puts the clamp near 0.35 V at tt instead of 0.44 V, still
+* above the 0.2 V that lf needs at full scale at ff.
+xmclampn1 zero1 outn outp vss sg13_lv_nmos w=1u l=0.5u
+xmclampp1 zero1 outn outp vdd sg13_lv_pmos w=2u l=0.5u
+xmclampn2 zero2 outp outn vss sg13_lv_nmos w=1u l=0.5u
+xmclampp2 zero2 outp outn vdd sg13_lv_pmos w=2u l=0.5u
 
 * output common-mode sense
 xrsense1 outp sense vss rppd w=0.5u l=196u b=9               $ 1 Mohm

@@ -149,7 +149,7 @@ integrator change, and not run again since).
 .. image:: thd_n_tt.png
 
 The agree bench compares the model with the whole transistor circuit on a 10 kHz tone at
--6 dBFS. It runs 74 us of the whole circuit, which CI can't hold, so CI cuts it and its row
+-6 dBFS. It runs 79 us of the whole circuit, which CI can't hold, so CI cuts it and its row
 stands in the pending list. It was last run to its end with the agree_full bench, which
 ``make agree`` runs, on the integrators as they stood before the settling change.
 

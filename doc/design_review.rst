@@ -173,9 +173,11 @@ in ``signoff/pending``.
      - A slow closed-loop pole next to int2's zero left a tail of about 5 us after release and
        after overload.
      - Rz raised to 0.8 R2, C2 lowered to 16 pF, C1 raised to 30 pF and int2's clamps lowered
-       to 0.35 V, which gives 102.6 kHz to 106.3 kHz. Recovery at tt is 18.5 us on transistors,
-       because int2's clamps across the whole Rz and C2 branch let C2 wind up. Clamping C2 alone
-       is the next step.
+       to 0.35 V, which gives 102.6 kHz to 106.3 kHz. int2's clamps now sit across C2 alone, so
+       C2 no longer winds up to the clamp during an overload. Recovery is 15.5 us to 18.5 us on
+       transistors, within the row's 20 us but not the 15 us budgeted: after the overload the
+       output undershoots by about 25 mV and the rest decays with a time constant of about
+       6.5 us, the same tail that a -1 dBFS tone shows after release.
      - ``startup`` bench at every corner in CI (rows ``startup`` and ``overload_recovery``),
        row ``pop`` over the ten mismatch samples, unity-gain frequency printed by ``model``.
    * - R19
@@ -194,8 +196,10 @@ in ``signoff/pending``.
      - serious
      - At 90 kHz the plain estimate of settling to 1 % is already 16.3 us, and a bench that measured
        from 20 us after EN saw up to three times the 1 % bound.
-     - fu at least 98 kHz at every corner. DC benches measure from 25 us after EN, the delay
-       bench too (its zero-input step now lasts 35 us).
+     - fu at least 98 kHz at every corner. DC benches and the agree bench measure from 25 us
+       after EN, the delay bench too (its zero-input step now lasts 35 us). The tone bench
+       measures from 40 us after EN, because at -1 dBFS the release transient's tail was still
+       0.5 mV at 30 us, above what its half-period check allows.
      - ``model`` (unity-gain frequency at every corner), the two-window self-checks.
    * - R22
      - serious

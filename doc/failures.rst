@@ -82,6 +82,15 @@ Bridge
   final design with slower catch release (14 um resistors)     ff_cold 455 uA, bounce 0.107 V
   ============================================================ ==================================
 
+- **1.670 V across a low-side device after the overload at ss_cold** (``startup``, schematic,
+  working tree with int2's clamps across C2, against the device_stress_overload row's 1.65 V). It
+  had not been seen before because the bench printed no figure at ss_cold. At 51.51 us, 1.5 us
+  after the 1.5 x full-scale overload ends and with about 60 mA in the receiver, outn stands
+  1.670 V above on-chip PVSS while PVDD to PVSS is 1.133 V, so the leg is 0.54 V above PVDD. The
+  same run gives 1.534 V at tt, 1.619 V at ss_hot and 1.597 V at ff_cold. The receiver current in
+  the high-side body diode during the dead time is the likely cause; it has not been checked yet.
+  Not fixed.
+
 
 Carrier and PWM core
 --------------------
@@ -310,12 +319,33 @@ Settling and overload recovery
   model clamps int2's output and leaves C2 near zero, so it predicted 8 us and 3.8 mV and can't be
   used to size for recovery until its clamp matches the circuit. In the CI run on commit 637f2c1
   recovery took 15.5 us at ff_cold, and at ss_hot and ss_cold the output was still 20 mV and
-  26 mV low 15 us to 25 us after the overload, so the bench printed no figure there. Still open:
-  clamping C2 alone (clamps to the zero node) is the next circuit step.
-- **Tone settling check.** The tone bench fits the fundamental over each half of its 100 us
-  window and wants the two within a tenth of the THD limit (0.03 %). It found 0.28 % on commit
-  7bfd73b and 0.25 % on commit 637f2c1 (0.79607 V then 0.79805 V), although the loop's settling
-  changed between them, so the check may be measuring the fit rather than the loop. Not resolved.
+  26 mV low 15 us to 25 us after the overload, so the bench printed no figure there.
+- **Clamps across C2 alone** (third attempt at recovery). int2's clamps now go from the zero node
+  to the output, gated by the opposite output as before. In a block transient of int2 at tt
+  (0.25 V into R2 for 20 us, then -0.05 V) C2 held 383 mV at the end of the overload with the old
+  clamps and 64 mV with the new ones, and 1 us after the input reversed the output had moved
+  0.49 V with the new clamps against 0.13 V with the old.
+  On the whole circuit (``startup``, schematic, before the final hint change) recovery took
+  15.5 us at tt, 18.5 us at ss_hot and 18.5 us at ss_cold, with settling after release of 12.5 us
+  to 16.5 us, so every corner now prints a figure within the row's 20 us. The 15 us budget is
+  still missed: after the overload the output undershoots by 24.5 mV at ss_hot and the rest decays
+  with a time constant of about 6.5 us, the slow closed-loop pole beside int2's zero. Moving that
+  pole is a change of the loop filter, left for later.
+- **Tone settling check.** The tone bench fitted the fundamental freely (offset, phase and four
+  harmonics) over each half of its 100 us window and wanted the two within a tenth of the THD
+  limit (0.03 %). It found 0.28 % on commit 7bfd73b and 0.25 % on commit 637f2c1 (0.79607 V then
+  0.79805 V). Two causes were found. First, a real tail: on the record of the CI run on commit
+  637f2c1 (tt, schematic) the residual of a fit over 41 us to 121 us, averaged over 5 us, is
+  +1.49 mV 20 us to 25 us after EN, then +0.72 mV, +0.48 mV and +0.22 mV, and at most 0.03 mV
+  from 40 us after EN. The tone bench therefore runs to 141 us and takes its window from 40 us
+  after EN. Second, the free fits over half a period are ill-conditioned, the fault already found
+  in the agree bench: on the record of the 141 us run with the clamps across C2 (tt, schematic,
+  working tree before the final hint change), whose residual stays within 0.06 mV in every 5 us
+  from 35 us on, the free half fits still differed by 0.82 %. Each half now fits the amplitude
+  alone, with the phase and offset of a plain sine over the whole period, as the agree bench
+  does. On that record the halves then agree within 0.006 %, and the THD is -51.8 dB; on the
+  637f2c1 record the same check, with its window from 21 us, still finds the tail (0.31 %). The
+  fits were run from a scratch script with ``varpwm.measure``, which is not kept.
 - **Pop over mismatch, third attempt.** With the cells above the pop at tt is 5.0 mV without
   mismatch and 6.2 mV to 30.2 mV over the ten samples (``idle``, schematic), with samples 1, 3 and
   5 above 20 mV, against 7.3 mV to 31.6 mV before. The faster loop did not lower the worst samples,
@@ -367,11 +397,26 @@ stood before the settling change
 sin(x/2 mV) exp(-(x/20 mV)^2), held flat while EN is low     samples 2 and 8 to the end, 5,360 and
                                                              5,340 iterations and 1,660 points a us
                                                              over the whole run (chosen)
+the chosen hint and chgtol 1e-13, with the clamps across C2  tt to 31 us, 4,820 iterations and
+alone                                                        1,455 points a us from 15 us to 31 us,
+                                                             about 15 % fewer than the chosen
+                                                             setting; not swept, so not taken
+the chosen hint and abstol 1e-10, with the clamps across C2  ended by hand at 20 us to free the
+alone                                                        cores, no figure
+the chosen hint, startup deck at every corner, clamps across  ff_cold stop at 83.24 us, 0.24 us
+C2 alone                                                     after EN fell; tt, ss_hot and
+                                                             ss_cold to the end
+the same hint held flat while bias_en is low instead of EN   see the sweep table (chosen)
 ============================================================ =========================================
 
 - **Hint near zero.** Near zero charge the truncation tolerance of the hint's capacitor falls to
   chgtol, and with EN low the unbiased first stage rests at zero difference, so the first hint cut
   every step on microvolt glitches while EN was low. The hint is now held flat while EN is low.
+- **Hint held by EN.** When EN falls the loop runs on until the sequencer stops the legs at the
+  next carrier edge, but the hint held by EN went flat at once, so the comparator's last edges ran
+  without it. The startup deck stopped there at ff_cold, 0.24 us after EN fell, with 'timestep
+  too small' at the bonded VDD node. The hint is now held by the sequencer's bias_en, which falls
+  only after the legs have stopped.
 - **Hint lifted to 2 V.** The lift made the tolerance a hundred times looser at the crossing. At the
   ss_cold stop the accepted steps were still 1.4 ns to 2 ns while the comparator's output-stage
   input slewed at 0.1 V/ns and the output had just started to move, so the lift was removed.

@@ -82,6 +82,8 @@ module integrator #(
 
     // CLAMPS
     // Past clamp_v the clamp devices carry the input current around C, so the charge stops there.
+    // In int2 they sit across C alone, so Rz still carries the input current and the output
+    // turns as soon as the input does.
     if (target_next > clamp_v || target_next < -clamp_v) begin
       target_next = target_next > 0.0 ? clamp_v : -clamp_v;
       charge_next = c * (kappa * target_next + r_zero * current_next);

@@ -237,7 +237,7 @@ def test_count_without_record_fails(tmp_path):
 
 # TONE
 
-def tone_record(path, amplitude, stop=121e-6, third=0.0):
+def tone_record(path, amplitude, stop=141e-6, third=0.0):
     omega = 2 * np.pi * 10e3
     outp, outn = natural_legs(stop, lambda t: amplitude(t) * np.sin(omega * t) + third * np.sin(3 * omega * t))
     signals = [outp, outn, clock_pwl(0.0, stop, CARRIER_HZ, CLKC_FIRST),
@@ -253,13 +253,13 @@ def test_settled_tone_gives_its_thd(tmp_path):
 
 
 def test_tone_that_still_grows_fails(tmp_path):
-    tone_record(tmp_path, lambda t: 0.8 * (1 + 0.01 * (t - 21e-6) / 100e-6))
+    tone_record(tmp_path, lambda t: 0.8 * (1 + 0.01 * (t - 41e-6) / 100e-6))
     with pytest.raises(MeasureError, match="fundamental not settled"):
         post.tone(tmp_path, VDD)
 
 
 def test_short_tone_record_fails(tmp_path):
-    tone_record(tmp_path, lambda t: 0.8, stop=100e-6)
+    tone_record(tmp_path, lambda t: 0.8, stop=120e-6)
     with pytest.raises(MeasureError):
         post.tone(tmp_path, VDD)
 

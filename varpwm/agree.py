@@ -8,7 +8,7 @@ import numpy as np
 
 from . import coefficients, measure, model
 from .deck import body, run_deck, whole_deck
-from .post import MEASURE, TONE_HZ, difference, period_edges
+from .post import DC_MEASURE, TONE_HZ, difference, period_edges
 
 LEVEL_DBFS = -6
 PERIODS = 52                       # carrier periods fitted after settling, as two halves that must agree
@@ -36,7 +36,7 @@ def fundamental(t, output, edges):
 def transistor_fundamental(folder, vdd):
     record = measure.read_wrdata(folder / "agree.txt", NAMES)
     t, output = difference(record, "outp", "outn")
-    return fundamental(t, output, period_edges(record, vdd, MEASURE, np.inf))
+    return fundamental(t, output, period_edges(record, vdd, DC_MEASURE, np.inf))
 
 
 def model_fundamental(values, folder):

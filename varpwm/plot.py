@@ -10,7 +10,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from . import measure  # noqa: E402
-from .post import MEASURE, TONE_HZ  # noqa: E402
+from .post import TONE_HZ, TONE_MEASURE  # noqa: E402
 
 NAMES = ["outp", "outn", "clkc", "inp", "inn"]
 
@@ -28,13 +28,13 @@ def main():
     output = outp - record["outn"][1]
     source = record["inp"][1] - record["inn"][1]
     edges = measure.crossings(*record["clkc"], args.vdd / 2, +1)
-    edges = edges[edges >= MEASURE]
+    edges = edges[edges >= TONE_MEASURE]
     means = measure.interval_means(t, output, edges)
-    result = measure.tone_spectrum(t, output, TONE_HZ, MEASURE, 1)
+    result = measure.tone_spectrum(t, output, TONE_HZ, TONE_MEASURE, 1)
     period = 1 / TONE_HZ
 
     figure, (wave, spectrum) = plt.subplots(2, 1, figsize=(7, 6), dpi=90)
-    shown = (t >= MEASURE) & (t <= MEASURE + period)
+    shown = (t >= TONE_MEASURE) & (t <= TONE_MEASURE + period)
     wave.plot(t[shown] * 1e6, output[shown], color="0.8", linewidth=0.3, label="V(OUTP) - V(OUTN)")
     wave.plot((edges[:-1] + edges[1:]) / 2 * 1e6, means, color="C0", label="mean over each carrier period")
     wave.plot(t[shown] * 1e6, 2 * source[shown], color="C1", linestyle="--", label="2 x input")
@@ -44,7 +44,7 @@ def main():
     wave.set_title(f"{args.title}: THD {result.thd_db:.1f} dB")
 
     count = 100 * 2048
-    samples = measure.interval_means(t, output, np.minimum(MEASURE + np.arange(count + 1) * period / count, t[-1]))
+    samples = measure.interval_means(t, output, np.minimum(TONE_MEASURE + np.arange(count + 1) * period / count, t[-1]))
     level = np.abs(np.fft.rfft(samples)) / count * 2
     frequency = np.arange(len(level)) / period
     keep = (frequency > 0) & (frequency <= 2e6)

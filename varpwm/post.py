@@ -12,7 +12,8 @@ from .measure import FULL_SCALE_V, GAIN, MeasureError
 ENABLE = 1e-6                      # EN rise in every bench but startup
 SETTLE = 20e-6                     # after EN, before any window
 MEASURE = ENABLE + SETTLE
-DC_MEASURE = MEASURE + 5e-6        # idle and efficiency, whose release transient decays with the loop's slowest pole
+DC_MEASURE = MEASURE + 5e-6        # idle, efficiency and agree, whose release transient decays with the loop's slowest pole
+TONE_MEASURE = ENABLE + 40e-6      # at -1 dBFS the release transient's tail is 0.5 mV 30 us after EN, 0.01 mV from 40 us
 WINDOW = 5e-6                      # the two self-check windows
 POP_PERIODS = 10
 CARRIER_WEIGHT = 9 / 20            # pwm_sum units on the carrier, of 20 a side
@@ -23,7 +24,6 @@ DC_CASES = {"zero": 0.0, "high": 0.9, "low": -0.9}   # delay bench inputs in the
 STEP_ENDS = (36e-6, 56e-6, 76e-6)  # delay bench inputs change at the first two and the run ends at the last
 TONE_HZ = 10e3
 TONE_THD_DB = -50                  # tone_thd row
-TONE_HARMONICS = 5                 # fitted with the fundamental in each half of the tone period
 
 
 def period_edges(record, vdd, start, stop):
@@ -191,15 +191,17 @@ def count(folder, vdd):
 # TONE
 
 def tone(folder, vdd):
-    """THD over one tone period, after the fundamental fitted on each half of that period has held still."""
+    """THD over one tone period, after the fundamental's amplitude on each half of that period has held still."""
     record = measure.read_wrdata(folder / "tone.txt", ["outp", "outn", "clkc", "inp", "inn"])
     t, output = difference(record, "outp", "outn")
     period = 1 / TONE_HZ
-    halves = [measure.fit_tone(t, output, TONE_HZ, period_edges(record, vdd, start, start + period / 2), TONE_HARMONICS)
-              for start in (MEASURE, MEASURE + period / 2)]
-    amplitudes = [fit.amplitude for fit in halves]
+    # Fitted freely over half a period, offset, phase and harmonics trade against the amplitude, so
+    # each half fits the amplitude alone, with the phase and offset of a plain sine over the period.
+    plain = measure.fit_tone(t, output, TONE_HZ, period_edges(record, vdd, TONE_MEASURE, TONE_MEASURE + period))
+    amplitudes = [measure.fit_amplitude(t, output, TONE_HZ, period_edges(record, vdd, start, start + period / 2), plain)
+                  for start in (TONE_MEASURE, TONE_MEASURE + period / 2)]
     measure.settled(*amplitudes, 0.1 * 10 ** (TONE_THD_DB / 20) * np.mean(amplitudes), "fundamental")
-    result = measure.tone_spectrum(t, output, TONE_HZ, MEASURE, 1)
+    result = measure.tone_spectrum(t, output, TONE_HZ, TONE_MEASURE, 1)
     return {"thd_db": result.thd_db, "thd_n_db": result.thd_n_db, "fundamental_v": result.fundamental}
 
 

@@ -78,7 +78,7 @@ the carrier and the loop filter ripple at the crossings, the comparator delay an
 delay, and both integrators with finite gain and bandwidth.
 
 The agree bench runs the whole transistor circuit on a 10 kHz tone at -6 dBFS and fits the
-fundamental over 52 carrier periods from 21 us (two halves that must agree within 0.03 dB), runs
+fundamental over 52 carrier periods from 26 us (two halves that must agree within 0.03 dB), runs
 the model on the same tone with the coefficients of the same corner, and prints the difference.
 
 ## Test counter
@@ -206,7 +206,7 @@ same difference was found with the integrators as they stood before, so it does 
 loop's settling.
 
 The count and agree benches are cut at one minute in CI. They run the whole circuit for 75 us
-(twelve times) and 74 us (four times), at about 25 s of CPU a simulated microsecond, which CI
+(twelve times) and 79 us (four times), at about 25 s of CPU a simulated microsecond, which CI
 can't hold next to the other whole-circuit runs. `make count` and `make agree` run them to their
 end. The agree bench was last run to its end on commit 3799afc at tt (0.023 dB) and 65ae921 at
 ss_hot (0.052 dB), before the integrator and decoupling changes. Every unmet or unmeasured row
@@ -233,7 +233,7 @@ The tests, then the whole sign-off run (the CI's test command):
     make check
 
 `make model CORNER=ss_hot` runs the block benches and the model at one corner, `make agree` the
-agreement bench with its whole 74 us transistor run, `make count CORNER=tt` the count bench to
+agreement bench with its whole 79 us transistor run, `make count CORNER=tt` the count bench to
 its end at the three DC inputs, `make logic` and `make flow` the counter's benches and flow, and
 `make curves` the datasheet's THD+N and efficiency plots. `make tables` regenerates the sizing
 tables in design/tables/ from ngspice sweeps at every corner, and `make bench BENCH=noise
