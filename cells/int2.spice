@@ -59,7 +59,7 @@ xmoff2 drain2 offgate vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * R2 = 2 units of 200 kohm, Rz = 320 kohm
 * Above int2's zero the loop's unity-gain frequency goes as Rz/(R2 C1), so Rz of 0.8 R2 with C1
-* of 2 x 15 pF puts it at 102.6 kHz to 106.3 kHz over the corners (loop model).
+* of 2 x 15 pF puts it near 103 kHz to 106 kHz over the corners (loop model).
 xr2p1 inp in1 vss rppd w=0.5u l=97.8u b=3
 xr2p2 in1 gn vss rppd w=0.5u l=97.8u b=3
 xr2n1 inn in2 vss rppd w=0.5u l=97.8u b=3

@@ -54,7 +54,7 @@ Figures
 -------
 
 Every figure below comes from the schematic with the kit's corner models, from ``signoff run
-signoff/varpwm.toml`` in a run of ``.ci/run`` on commit 637f2c1. No figure comes from an extracted
+signoff/varpwm.toml`` in a run of ``.ci/run`` on commit 50536d8. No figure comes from an extracted
 layout yet. The edge-delay spread is taken on the schematic of pwm_core, which is not drawn yet.
 
 =============================== ================== ========= ========= ========= =========
@@ -79,20 +79,22 @@ Efficiency at 10 mW             at least 78 %      88.3      87.4      88.3     
 VDD bounce at 10 mW             at most 10 mV      0.84      0.55      0.58      1.26
 Idle supply current             at most 1.2 mA     0.724
 Output offset, ten samples      at most 5 mV       0.05-1.36
-Pop, ten samples                at most 20 mV      6.2-30.2
-Start-up to 1 %                 at most 50 us      16.5      none      none      16.5
-Overload recovery to 1 %        at most 20 us      18.5      none      none      15.5
-Pop at EN low and high again    at most 20 mV      0.8 / 3.6 none      none      2.9 / 3.6
+Pop, ten samples                at most 20 mV      6.2-30.1
+Start-up to 1 %                 at most 50 us      16.5      12.5      13.5      16.5
+Overload recovery to 1 %        at most 20 us      15.5      18.5      18.5      13.5
+Pop at EN low and high again    at most 20 mV      0.8 / 3.6 1.1 / 5.5 1.1 / 5.1 2.9 / 3.6
+Device stress after overload    at most 1.65 V     1.53      1.62      1.67      1.60
 =============================== ================== ========= ========= ========= =========
 
 The carrier start-up includes the eight periods of hold. Idle, efficiency and every step of the
-delay bench are measured from 25 us after EN or later. The pop, the largest ten-period mean of the
-output after EN with zero input, misses its limit in three of the ten mismatch samples. After
-release the loop filter has to take up the offsets of the comparator and the carrier, and the
-loop overshoots while it does. Without mismatch the pop is 5.0 mV. The start-up bench prints no
-figure at ss_hot and ss_cold, because 15 us to 25 us after the 1.5 x full-scale overload the
-output is still 20 mV to 26 mV below twice the input. int2's clamps hold the whole Rz and C2
-branch, so C2 winds up during the overload and the loop needs longer to unwind it.
+delay bench are measured from 25 us after EN or later, the tone from 40 us after EN. The pop, the
+largest ten-period mean of the output after EN with zero input, misses its limit in three of the
+ten mismatch samples. After release the loop filter has to take up the offsets of the comparator
+and the carrier, and the loop overshoots while it does. Without mismatch the pop is 5.0 mV.
+Overload recovery after 1.5 x full scale is 13.5 us to 18.5 us. int2's clamps sit across C2 alone,
+so C2 does not wind up during the overload, and what remains is a slow closed-loop tail of about
+6.5 us. At ss_cold, 1.5 us after the overload ends, the outn leg stands 1.67 V above PVSS, over
+the 1.65 V device-stress limit; the cause is not yet checked.
 
 Efficiency against load power comes from four whole-circuit runs at tt with 0.05 V to 0.3 V of DC
 input (``make curves`` on commit 7bfd73b, schematic, before the integrator and decoupling changes,
@@ -107,12 +109,12 @@ Efficiency (%)               56.5    77.3    88.3    90.9
 
 .. image:: efficiency_tt.png
 
-A 10 kHz tone at -1 dBFS through the whole circuit at tt (``make tone`` on commit 7bfd73b,
-schematic, 121 us) gives -54.4 dB of THD in the spectrum of its last tone period, against the
-tone_thd row's -50 dB. The row still has no figure, because the bench's settling check found the
-fundamental 0.28 % apart between the two half periods, where it allows 0.03 %. In CI on commit
-637f2c1 the same bench ran to its end on the present circuit and found 0.25 %, so the difference
-does not follow the loop's settling. The plot is from commit 7bfd73b.
+A 10 kHz tone at -1 dBFS through the whole circuit at tt (tone bench, which ``make tone`` runs,
+in the CI run on commit 50536d8, schematic, 141 us) gives -51.8 dB of THD in its tone period from
+40 us after EN, against the tone_thd row's -50 dB. The largest harmonics are the third (2.6 mV)
+and the second (1.6 mV) on a 0.80 V fundamental. Before it measures, the bench checks that the
+fundamental's amplitude agrees between the two half periods within 0.03 %. The plot is from the
+same run.
 
 .. image:: tone_tt.png
 
@@ -126,7 +128,7 @@ From the model
 
 These figures come from the real-number model of the loop, whose coefficients the ``model`` bench
 measures at each corner with block benches on the schematic (``signoff run`` in the run of
-``.ci/run`` on commit 637f2c1). THD+N is taken at 1 kHz and -3 dBFS from 20 Hz to 20 kHz, with the
+``.ci/run`` on commit 50536d8). THD+N is taken at 1 kHz and -3 dBFS from 20 Hz to 20 kHz, with the
 input noise of int1's .noise run as seeded samples.
 
 =============================== ================== ========= ========= ========= =========
@@ -134,11 +136,11 @@ Figure                          Limit              tt        ss_hot    ss_cold  
 =============================== ================== ========= ========= ========= =========
 THD+N                           at most -70 dB     -87.1     -84.8     -86.4     -88.8
 Loop phase margin               at least 45 deg    69.7      70.9      71.9      67.5
-Unity-gain frequency            kHz                105.0     103.6     102.6     106.3
+Unity-gain frequency            kHz                104.9     103.6     102.5     106.2
 =============================== ================== ========= ========= ========= =========
 
-The model clamps int2's output, while the circuit clamps the whole Rz and C2 branch, so the model
-does not show the slow recovery after an overload that the start-up bench finds.
+The model clamps int2's output with C2 taking the rest, as the circuit's clamps across C2 alone
+do. No bench compares its overload recovery with the transistors' yet.
 
 The model's THD+N is set by the input noise down to about -3 dBFS. Against frequency it rises
 above 2 kHz, where the loop gain falls and the third harmonic grows, to -67.4 dB at 6 kHz and
@@ -166,7 +168,7 @@ The limit is 0.3 dB. ss_cold and ff_cold were not run.
 Test counter
 ~~~~~~~~~~~~
 
-From the CI run on commit 7bfd73b. The logic bench and the reset test run the RTL in Icarus,
+From the CI run on commit 50536d8. The logic bench and the reset test run the RTL in Icarus,
 and the flow takes the counter through the kit's stock OpenROAD flow and times the routed design
 with the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries, each with a 5 % derate.
 

@@ -166,14 +166,15 @@ in ``signoff/pending``.
        stage (a windowed sine of its output difference), so trtol is back to 7. The decoupling
        removes the picosecond steps at CLKC edges.
      - ``make speed`` and the robustness sweep (``make sweep``, doc/sweep.rst), which keeps every
-       stop. The sweep of the first hint stopped three mismatch samples, and the present hint costs
-       about 5,350 iterations a microsecond, not the 3,300 aimed at. Open in ``signoff/pending``.
+       stop. The sweep of the first hint stopped three mismatch samples. With the present hint,
+       held by bias_en, all 17 runs on commit 50536d8 ran to their end, at 5,100 to 5,550
+       iterations a microsecond, not the 3,300 aimed at. Open in ``signoff/pending`` (speed).
    * - R18
      - serious
      - A slow closed-loop pole next to int2's zero left a tail of about 5 us after release and
        after overload.
      - Rz raised to 0.8 R2, C2 lowered to 16 pF, C1 raised to 30 pF and int2's clamps lowered
-       to 0.35 V, which gives 102.6 kHz to 106.3 kHz. int2's clamps now sit across C2 alone, so
+       to 0.35 V, which gives 102.5 kHz to 106.2 kHz. int2's clamps now sit across C2 alone, so
        C2 no longer winds up to the clamp during an overload. Recovery is 15.5 us to 18.5 us on
        transistors, within the row's 20 us but not the 15 us budgeted: after the overload the
        output undershoots by about 25 mV and the rest decays with a time constant of about

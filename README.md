@@ -117,33 +117,32 @@ bench, whose XSPICE devices would cut trtol to 1). The kit's MOS model has no vo
 when Newton fails ngspice retries its OSDI devices from the diverged iterate, so a run that takes
 one large step across the start of a comparator edge ends with 'timestep too small'. A step hint
 in `benches/board.inc` guards against it. It is an isolated node with 100 pF on it that follows
-the difference x of the comparator's first-stage outputs as sin(x/2 mV) exp(-(x/20 mV)^2). It
-loads nothing, and within about 30 mV of every real crossing of the first stage, whatever the
-comparator's offset, its truncation error keeps the steps short. It
-replaces the digital edge probes of the earlier benches, which cut trtol to 1.
+the difference x of the comparator's first-stage outputs as sin(x/2 mV) exp(-(x/20 mV)^2), held
+flat while the sequencer's bias_en is low. It loads nothing, and within about 30 mV of every real
+crossing of the first stage, whatever the comparator's offset, its truncation error keeps the
+steps short. It replaces the digital edge probes of the earlier benches, which cut trtol to 1.
+Held by EN instead of bias_en, it went flat while the loop still ran after EN fell, and the
+startup deck stopped there at ff_cold.
 
 The robustness sweep (`make sweep`, table in doc/sweep.rst) runs the idle deck for 41 us at every
 corner and over the ten mismatch samples at tt, and the bridge bench for 100 us at three corners.
-Its table holds the sweep of an earlier hint, tanh(x/5 mV): every corner and seven of the ten
-samples ran to the end at 3,500 to 4,000 Newton iterations a simulated microsecond, and samples 2,
-4 and 8 stopped. At the stop of sample 2 the last accepted step was 4.3 ns long while x moved from
--22 mV to -12.7 mV and the comparator's output stage had already started to move, so that hint was
-too narrow. The same sample also stops with the earlier edge probes. With the present hint samples
-2 and 8 ran to the end at about 5,350 iterations a microsecond, and in the CI run on commit 637f2c1
-every whole-circuit run that CI holds to its end (idle at tt and over the ten samples, efficiency
-and delay at every corner, startup at every corner and the tone) ran without a stop. The present
-hint has not been through `make sweep` yet. `make speed` at tt gives 5,650 iterations, 1,750
-timepoints and 23 s of CPU (loaded machine) a simulated microsecond after settling for idle, and
-the same for count, while the edge-probe settings it compares with now stop at 12.25 us.
+On commit 50536d8 (the recipe's three runs, started by hand with more parallel jobs) all 17 runs
+ran to their end, the idle runs at 5,100 to 5,550 Newton iterations and 1,560 to 1,730 timepoints
+a simulated microsecond. Every stop of the earlier settings is kept in doc/failures.rst (step hint
+and solver settings). `make speed` at tt gave 5,650 iterations, 1,750 timepoints and 23 s of CPU
+(loaded machine) a simulated microsecond after settling for idle on commit 614cee8, and the same
+for count, against about 6,400 iterations for the edge-probe settings, which now stop at
+12.25 us. That is not the half aimed at (signoff/pending, speed).
 
 ## Results
 
 Every figure below comes from `signoff run signoff/varpwm.toml` in a run of `.ci/run` on a clean
-clone of commit 637f2c1, with a read-only copy of the shared folder beside it and an empty HOME
-(95 minutes of wall time and 558 CPU minutes on eight cores, with other simulations running
-alongside for part of it; SIGNOFF OPEN with 36 of 47 spec items passed and all three planted faults
-caught). The commits after it change documents, tests, `make speed` and `signoff/pending`, and no
-circuit, bench deck or bench script that signoff runs. The transistor figures are on the schematic
+clone of commit 50536d8, with a read-only copy of the shared folder beside it and an empty HOME
+(100 minutes of wall time and 573 CPU minutes on eight cores, with other simulations running
+alongside for its first 15 minutes; SIGNOFF OPEN with 42 of 47 spec items passed and all three
+planted faults caught). The commits after it change documents, the sweep table, a comment in
+cells/int2.spice and `signoff/pending`, and no device, bench deck or bench script that signoff
+runs. The transistor figures are on the schematic
 with the kit's corner models. THD+N, the loop phase margin and the unity-gain frequency come from
 the model, with coefficients from block benches on the schematic at each corner. The counter's
 figures come from its RTL and its routed layout. None comes from an extracted analog layout.
@@ -175,16 +174,16 @@ figures come from its RTL and its routed layout. None comes from an extracted an
 | device_stress_efficiency (V, project) | efficiency | at most 1.65 | 1.35 | 1.42 | 1.48 | 1.44 |
 | idle_current (mA) | idle | at most 1.2 | 0.724 | | | |
 | offset (mV), ten samples at tt | idle | at most 5 | 0.05 to 1.36 | | | |
-| pop (mV, project), ten samples at tt | idle | at most 20 | **6.2 to 30.2** | | | |
-| startup (us) | startup | at most 50 | 16.5 | **none** | **none** | 16.5 |
-| overload_recovery (us) | startup | at most 20 | 18.5 | **none** | **none** | 15.5 |
-| pop_en_fall / pop_en_rise_again (mV, project) | startup | at most 20 | 0.80 / 3.56 | **none** | **none** | 2.88 / 3.65 |
-| supply_bounce_overload (V, project) | startup | at most 0.1 | 0.068 | **none** | **none** | 0.081 |
-| device_stress_overload (V, project) | startup | at most 1.65 | 1.537 | **none** | **none** | 1.575 |
-| tone_thd (dB) | tone | at most -50 | **none** | | | |
+| pop (mV, project), ten samples at tt | idle | at most 20 | **6.2 to 30.1** | | | |
+| startup (us) | startup | at most 50 | 16.5 | 12.5 | 13.5 | 16.5 |
+| overload_recovery (us) | startup | at most 20 | 15.5 | 18.5 | 18.5 | 13.5 |
+| pop_en_fall / pop_en_rise_again (mV, project) | startup | at most 20 | 0.83 / 3.56 | 1.09 / 5.53 | 1.07 / 5.08 | 2.89 / 3.64 |
+| supply_bounce_overload (V, project) | startup | at most 0.1 | 0.068 | 0.056 | 0.058 | 0.079 |
+| device_stress_overload (V, project) | startup | at most 1.65 | 1.534 | 1.619 | **1.670** | 1.597 |
+| tone_thd (dB) | tone | at most -50 | -51.8 | | | |
 | thd_n (dB), model | model | at most -70 (stretch -80) | -87.1 | -84.8 | -86.4 | -88.8 |
 | loop_pm (deg), model | model | at least 45 | 69.7 | 70.9 | 71.9 | 67.5 |
-| unity-gain frequency (kHz), model | model | | 105.0 | 103.6 | 102.6 | 106.3 |
+| unity-gain frequency (kHz), model | model | | 104.9 | 103.6 | 102.5 | 106.2 |
 | logic_bench (failures) | logic | 0 | 0 | | | |
 | logic_reset (unknown outputs) | logic | 0 | 0 | | | |
 | slack_setup_slow / slack_hold_slow (ns) | flow | at least 0 | 4.875 / 0.397 | | | |
@@ -193,17 +192,18 @@ figures come from its RTL and its routed layout. None comes from an extracted an
 
 The edge-delay spread is taken on the schematic of pwm_core, which is not drawn yet. The carrier
 start-up includes the eight periods of hold, in which the servo runs without its filter. Idle,
-efficiency and each step of the delay bench are measured from 25 us after EN or later. The analog
+efficiency and each step of the delay bench are measured from 25 us after EN or later, and the
+tone from 40 us after EN. The analog
 decoupling holds on-chip VDD to VSS within 1.3 mV of the pad supply at every corner, and the idle
 current is 0.724 mA against 0.722 mA without it (CI run on commit 7bfd73b). The pop misses its
 limit in three of the ten mismatch samples, because after release the loop filter has to take up
 the offsets of the comparator and the carrier and the loop overshoots while it does. Without
-mismatch it is 5.0 mV. At ss_hot and ss_cold the startup bench prints no figure, because 15 us to
-25 us after the overload the output still sits 20 mV to 26 mV below twice the input, which its
-final check does not allow. The tone bench prints no figure either, because its two half-period
-fits of the fundamental differ by 0.25 % where a tenth of the THD limit, 0.03 %, is allowed. The
-same difference was found with the integrators as they stood before, so it does not follow the
-loop's settling.
+mismatch it is 5.0 mV. With int2's clamps across C2 alone the startup bench prints every figure
+at every corner. Recovery after the overload is within the row's 20 us but reaches 18.5 us at
+ss_hot and ss_cold, against the 15 us that the plan budgets, and 1.5 us after the overload ends
+at ss_cold the outn leg stands 1.670 V above PVSS, over the device_stress_overload row's 1.65 V.
+The tone gives -51.8 dB of THD, mostly the third harmonic (2.6 mV) and the second (1.6 mV) on a
+0.8 V fundamental (plot in doc/tone_tt.png, from the same run).
 
 The count and agree benches are cut at one minute in CI. They run the whole circuit for 75 us
 (twelve times) and 79 us (four times), at about 25 s of CPU a simulated microsecond, which CI
