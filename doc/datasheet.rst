@@ -94,7 +94,8 @@ and the carrier, and the loop overshoots while it does. Without mismatch the pop
 Overload recovery after 1.5 x full scale is 13.5 us to 18.5 us. int2's clamps sit across C2 alone,
 so C2 does not wind up during the overload, and what remains is a slow closed-loop tail of about
 6.5 us. At ss_cold, 1.5 us after the overload ends, the outn leg stands 1.67 V above PVSS, over
-the 1.65 V device-stress limit; the cause is not yet checked.
+the 1.65 V device-stress limit, while the receiver current lifts it through the high-side body
+diode during the dead time.
 
 Efficiency against load power comes from four whole-circuit runs at tt with 0.05 V to 0.3 V of DC
 input (``make curves`` on commit 7bfd73b, schematic, before the integrator and decoupling changes,

@@ -83,13 +83,15 @@ Bridge
   ============================================================ ==================================
 
 - **1.670 V across a low-side device after the overload at ss_cold** (``startup``, schematic,
-  working tree with int2's clamps across C2, against the device_stress_overload row's 1.65 V). It
+  CI run on commit 50536d8, against the device_stress_overload row's 1.65 V). It
   had not been seen before because the bench printed no figure at ss_cold. At 51.51 us, 1.5 us
   after the 1.5 x full-scale overload ends and with about 60 mA in the receiver, outn stands
   1.670 V above on-chip PVSS while PVDD to PVSS is 1.133 V, so the leg is 0.54 V above PVDD. The
-  same run gives 1.534 V at tt, 1.619 V at ss_hot and 1.597 V at ff_cold. The receiver current in
-  the high-side body diode during the dead time is the likely cause; it has not been checked yet.
-  Not fixed.
+  same run gives 1.534 V at tt, 1.619 V at ss_hot and 1.597 V at ff_cold. In the record of the CI
+  run on commit 50536d8, read at 1 ns intervals, the edge is outn's rise: the low-side gate is
+  already at 0 V and the high-side gate still at 0.79 V (the PMOS nearly off) while the receiver
+  current lifts outn from 0.04 V to 1.47 V within 1 ns, so the current runs through the high-side
+  body diode during the dead time, with PVDD's bond wires adding to the rise. Not fixed.
 
 
 Carrier and PWM core
