@@ -337,15 +337,15 @@ Settling and overload recovery
   harmonics) over each half of its 100 us window and wanted the two within a tenth of the THD
   limit (0.03 %). It found 0.28 % on commit 7bfd73b and 0.25 % on commit 637f2c1 (0.79607 V then
   0.79805 V). Two causes were found. First, a real tail: on the record of the CI run on commit
-  637f2c1 (tt, schematic) the residual of a fit over 41 us to 121 us, averaged over 5 us, is
-  +1.49 mV 20 us to 25 us after EN, then +0.72 mV, +0.48 mV and +0.22 mV, and at most 0.03 mV
-  from 40 us after EN. The tone bench therefore runs to 141 us and takes its window from 40 us
+  637f2c1 (tt, schematic, EN at 1 us) the residual of a fit over 41 us to 121 us, averaged over
+  5 us, is +1.49 mV from 20 us to 25 us of the record, then +0.72 mV, +0.48 mV and +0.22 mV, and
+  at most 0.03 mV from 40 us on. The tone bench therefore runs to 141 us and takes its window from 40 us
   after EN. Second, the free fits over half a period are ill-conditioned, the fault already found
   in the agree bench: on the record of the 141 us run with the clamps across C2 (tt, schematic,
   working tree before the final hint change), whose residual stays within 0.06 mV in every 5 us
   from 35 us on, the free half fits still differed by 0.82 %. Each half now fits the amplitude
   alone, with the phase and offset of a plain sine over the whole period, as the agree bench
-  does. On that record the halves then agree within 0.006 %, and the THD is -51.8 dB; on the
+  does. On that record the halves then agree within 0.02 %, and the THD is -51.8 dB; on the
   637f2c1 record the same check, with its window from 21 us, still finds the tail (0.31 %). The
   fits were run from a scratch script with ``varpwm.measure``, which is not kept.
 - **Pop over mismatch, third attempt.** With the cells above the pop at tt is 5.0 mV without

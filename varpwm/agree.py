@@ -23,11 +23,7 @@ def fundamental(t, output, edges):
     if len(edges) < PERIODS + 1:
         raise measure.MeasureError(f"{len(edges) - 1} carrier periods to fit, not {PERIODS}")
     edges = edges[:PERIODS + 1]
-    middle = PERIODS // 2
-    # Harmonics fitted over half a tone period take up a moving amplitude too, so the halves are
-    # compared against the plain sine.
-    plain = measure.fit_tone(t, output, TONE_HZ, edges)
-    halves = [measure.fit_amplitude(t, output, TONE_HZ, part, plain) for part in (edges[:middle + 1], edges[middle:])]
+    halves = measure.half_amplitudes(t, output, TONE_HZ, edges)
     if abs(20 * np.log10(halves[0] / halves[1])) > 0.1 * LIMIT_DB:
         raise measure.MeasureError(f"the fundamental moved from {halves[0]:.5g} V to {halves[1]:.5g} V between the halves")
     return measure.fit_tone(t, output, TONE_HZ, edges, HARMONICS).amplitude

@@ -221,6 +221,16 @@ def fit_amplitude(t, v, frequency, edges, whole):
     return float(shape @ (samples - rest) / (shape @ shape))
 
 
+def half_amplitudes(t, v, frequency, edges):
+    """Fundamental amplitude over each half of a window, split at its middle edge, with the phase
+    and offset of a plain sine over the whole window held. Harmonics fitted over part of a tone
+    period would take up a moving amplitude too, so the halves are compared against the plain sine."""
+    edges = np.asarray(edges, float)
+    middle = (len(edges) - 1) // 2
+    plain = fit_tone(t, v, frequency, edges)
+    return [fit_amplitude(t, v, frequency, part, plain) for part in (edges[:middle + 1], edges[middle:])]
+
+
 # TEST WORD
 
 @dataclasses.dataclass

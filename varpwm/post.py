@@ -13,7 +13,7 @@ ENABLE = 1e-6                      # EN rise in every bench but startup
 SETTLE = 20e-6                     # after EN, before any window
 MEASURE = ENABLE + SETTLE
 DC_MEASURE = MEASURE + 5e-6        # idle, efficiency and agree, whose release transient decays with the loop's slowest pole
-TONE_MEASURE = ENABLE + 40e-6      # at -1 dBFS the release transient's tail is 0.5 mV 30 us after EN, 0.01 mV from 40 us
+TONE_MEASURE = ENABLE + 40e-6      # at -1 dBFS the release transient's tail is about 0.5 mV 30 us after EN
 WINDOW = 5e-6                      # the two self-check windows
 POP_PERIODS = 10
 CARRIER_WEIGHT = 9 / 20            # pwm_sum units on the carrier, of 20 a side
@@ -195,11 +195,8 @@ def tone(folder, vdd):
     record = measure.read_wrdata(folder / "tone.txt", ["outp", "outn", "clkc", "inp", "inn"])
     t, output = difference(record, "outp", "outn")
     period = 1 / TONE_HZ
-    # Fitted freely over half a period, offset, phase and harmonics trade against the amplitude, so
-    # each half fits the amplitude alone, with the phase and offset of a plain sine over the period.
-    plain = measure.fit_tone(t, output, TONE_HZ, period_edges(record, vdd, TONE_MEASURE, TONE_MEASURE + period))
-    amplitudes = [measure.fit_amplitude(t, output, TONE_HZ, period_edges(record, vdd, start, start + period / 2), plain)
-                  for start in (TONE_MEASURE, TONE_MEASURE + period / 2)]
+    # Fitted freely over half a period, offset, phase and harmonics trade against the amplitude.
+    amplitudes = measure.half_amplitudes(t, output, TONE_HZ, period_edges(record, vdd, TONE_MEASURE, TONE_MEASURE + period))
     measure.settled(*amplitudes, 0.1 * 10 ** (TONE_THD_DB / 20) * np.mean(amplitudes), "fundamental")
     result = measure.tone_spectrum(t, output, TONE_HZ, TONE_MEASURE, 1)
     return {"thd_db": result.thd_db, "thd_n_db": result.thd_n_db, "fundamental_v": result.fundamental}
