@@ -49,7 +49,7 @@ xmcpx_p2 cpx la cpx_s pvdd sg13_lv_pmos w=1u l=0.13u ng=1
 xmcpx_n1 cpx gate_cl pvss pvss sg13_lv_nmos w=1u l=0.13u ng=1
 xmcpx_n2 cpx la pvss pvss sg13_lv_nmos w=1u l=0.13u ng=1
 xmcp_p gate_ch_off cpx pvdd pvdd sg13_lv_pmos w=4u l=0.13u ng=1
-xrcp gate_ch gate_ch_off pvss rppd w=1u l=10u b=0   $ about 2.7 kohm, sets the release
+xrcp gate_ch gate_ch_off pvss rppd w=1u l=6.7u b=0   $ about 1.8 kohm, sets the release with the catch's gate
 xmcp_n gate_ch cpx pvss pvss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * CATCH NMOS DRIVER
@@ -61,13 +61,13 @@ xmcny_p1 cny gate_ch pvdd pvdd sg13_lv_pmos w=1u l=0.13u ng=1
 xmcny_p2 cny ha pvdd pvdd sg13_lv_pmos w=1u l=0.13u ng=1
 xmcn_p gate_cl cny pvdd pvdd sg13_lv_pmos w=2u l=0.13u ng=1
 xmcn_n gate_cl_off cny pvss pvss sg13_lv_nmos w=2u l=0.13u ng=1
-xrcn gate_cl gate_cl_off pvss rppd w=1u l=11u b=0   $ about 2.9 kohm, sets the release
+xrcn gate_cl gate_cl_off pvss rppd w=1u l=7.3u b=0   $ about 1.9 kohm, sets the release with the catch's gate
 
 * SWITCHES
-xmsw_h out gate_h pvdd pvdd sg13_lv_pmos w=100u l=0.13u ng=10 m=34   $ 3.8 mm with the catch, 0.8 ohm at ss_hot
-xmsw_l out gate_l pvss pvss sg13_lv_nmos w=100u l=0.13u ng=10 m=10   $ 1.2 mm with the catch
-xmsw_ch out gate_ch pvdd pvdd sg13_lv_pmos w=100u l=0.13u ng=10 m=4   $ catch, 48 mA saturated at ss_cold
-xmsw_cl out gate_cl pvss pvss sg13_lv_nmos w=100u l=0.13u ng=10 m=2
+xmsw_h out gate_h pvdd pvdd sg13_lv_pmos w=100u l=0.13u ng=10 m=32   $ 3.8 mm with the catch, 0.8 ohm at ss_hot
+xmsw_l out gate_l pvss pvss sg13_lv_nmos w=100u l=0.13u ng=10 m=9   $ 1.2 mm with the catch
+xmsw_ch out gate_ch pvdd pvdd sg13_lv_pmos w=100u l=0.13u ng=10 m=6   $ catch, 72 mA saturated at ss_cold, above the receiver's 60 mA in overload
+xmsw_cl out gate_cl pvss pvss sg13_lv_nmos w=100u l=0.13u ng=10 m=3   $ catch, 84 mA saturated at ss_cold
 
 .ends bridge_leg
 

@@ -13,13 +13,15 @@ SPAN = 20e-6                       # measured after settling
 
 # LANDED SETTINGS
 # The benches as they stood before the step hint: digital probes on the comparator output and the
-# legs put a timepoint on every edge, and as XSPICE devices they cut trtol to 1.
+# legs put a timepoint on every edge, and as XSPICE devices they cut trtol to 1. The whole-circuit
+# solver options that came with the hint (KLU, chgtol) go too.
 PROBES = """abridge_guard [xdut.cmp outp outn] [guard_cmp guard_outp guard_outn] guard_bridge
 .model guard_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)"""
 
 
 def landed(text):
     text = re.sub(r"(?im)^[bc]hint\s.*\n(\+.*\n)*", "", text)
+    text = re.sub(r"(?im)^\.options?\s.*\n", "", text)
     return text + "\n" + PROBES + "\n.option xtrtol=1\n"
 
 
