@@ -3,10 +3,6 @@ bridge bench, 25 mA DC load and 50 % duty
 * Duty for about 25 mA into 16 ohm plus two 0.55 ohm switches
 .param duty = {0.5 + 0.025*17.1/(2*vdd)}
 
-* The solver options of the whole-circuit benches (board.inc), so that the robustness sweep's long
-* bridge runs test them on the legs' edges.
-.option klu chgtol=1e-12
-
 * SUPPLIES THROUGH BOND WIRES
 * PVDD and PVSS have two pads each
 vvdd vdd_ext 0 {vdd}
