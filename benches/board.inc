@@ -1,12 +1,10 @@
 * SOLVER SETTINGS OF THE WHOLE-CIRCUIT RUNS
-* They add to the header's gear, reltol 1e-4 and xtrtol 7. KLU took the same Newton path as the
-* default sparse solver (5,787 against 5,790 iterations a simulated microsecond) at less CPU an
-* iteration; it breaks .noise, so it stands here and not in the project's options. chgtol is the
-* floor of the charge that the truncation tolerance is taken relative to; at 1e-12 (default 1e-14)
-* nodes of a few femtofarads no longer set the step while the legs switch. Idle at tt from 8 us to
-* 14 us took 5,790 Newton iterations a simulated microsecond with neither and 4,296 with both, with
-* the hint capacitor below at 10 nF.
-.option klu chgtol=1e-12
+* KLU, added to the header's gear, reltol 1e-4 and xtrtol 7. It took the same Newton path as the
+* default sparse solver (5,787 against 5,790 iterations a simulated microsecond, idle at tt from
+* 8 us to 14 us) at less CPU an iteration (3.9 ms against 5.4 ms in the robustness sweeps, each on
+* a loaded machine). It breaks .noise, so it stands here and not in the project's options. A looser
+* chgtol saved iterations but stopped runs at EN and CLKC edges (doc/failures.rst).
+.option klu
 
 * BOND WIRES
 lvdd vdd_pad vdd_bond 1n
@@ -59,4 +57,4 @@ xdut inp inn ibias clkc en outp outn vdd vss pvdd pvss varpwm
 * at zero difference. Held by EN instead, it went flat while the loop still ran for up to a
 * carrier period after EN fell, and the startup bench stopped there at ff_cold.
 bhint hint 0 v=sin((v(xdut.xcore.xcmp.load_p) - v(xdut.xcore.xcmp.load_n))/2m)*exp(-((v(xdut.xcore.xcmp.load_p) - v(xdut.xcore.xcmp.load_n))/20m)**2)*(1 + tanh((v(xdut.bias_en) - {vdd/2})/20m))/2
-chint hint 0 10n   $ 10 nC at 1 V, so the step follows the hint's relative tolerance, not chgtol, except within 0.1 mV of zero
+chint hint 0 100p
