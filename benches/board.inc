@@ -1,9 +1,10 @@
 * SOLVER SETTINGS OF THE WHOLE-CIRCUIT RUNS
 * KLU, added to the header's gear, reltol 1e-4 and xtrtol 7. It took the same Newton path as the
 * default sparse solver (5,787 against 5,790 iterations a simulated microsecond, idle at tt from
-* 8 us to 14 us) at less CPU an iteration (3.9 ms against 5.4 ms in the robustness sweeps, each on
-* a loaded machine). It breaks .noise, so it stands here and not in the project's options. A looser
-* chgtol saved iterations but stopped runs at EN and CLKC edges (doc/failures.rst).
+* 8 us to 14 us) at less CPU an iteration (3.2 ms against 5.4 ms over the robustness sweeps' 41 us
+* idle runs at tt, each on a loaded machine). It breaks .noise, so it stands here and not in the
+* project's options. A looser chgtol saved iterations but stopped runs at EN and CLKC edges
+* (Design failures, step hint and solver settings).
 .option klu
 
 * BOND WIRES

@@ -18,7 +18,10 @@ Operation
   and carrier are removed after it.
 - The legs switch in about 1 ns (0.55 ns to 1.15 ns over the corners). Each main gate turns on
   through an rppd resistor and off through a strong driver, and each switch is released by the
-  other main gate alone, so a load current on a body diode can't stall the dead time.
+  other main gate alone, so a load current on a body diode can't stall the dead time. Through the
+  dead time a catch switch on each side (0.6 mm of the 3.8 mm PMOS, 0.3 mm of the 1.2 mm NMOS)
+  holds the leg at its rail; they carry 72 mA and 84 mA saturated at ss_cold, above the receiver's
+  60 mA in overload, so the load current does not drive the leg through a body diode.
 - PVDD and PVSS have two pads each, and the bridge holds 3 nF of PMOS decoupling behind 0.25 ohm,
   so a 100 mA reversal moves the on-chip supply by less than 0.1 V.
 - VDD and VSS carry 200 pF of PMOS gate behind 1 ohm (the decap cell), so the analog supply

@@ -91,7 +91,33 @@ Bridge
   run on commit 50536d8, read at 1 ns intervals, the edge is outn's rise: the low-side gate is
   already at 0 V and the high-side gate still at 0.79 V (the PMOS nearly off) while the receiver
   current lifts outn from 0.04 V to 1.47 V within 1 ns, so the current runs through the high-side
-  body diode during the dead time, with PVDD's bond wires adding to the rise. Not fixed.
+  body diode during the dead time, with PVDD's bond wires adding to the rise. The catch NMOS,
+  which should hold the leg low until the high side turns on, was on but saturated: 2 x 100 um
+  carry about 56 mA at ss_cold, and the catch PMOS 4 x 100 um about 48 mA, both below the
+  receiver's current in overload. The bridge bench with its duty at 0.975 and 0.03 (50 mA and
+  58 mA in the receiver, ss_cold, 12 us, measured from 4 us) shows the same edges. The catches now
+  take a larger share of the same total width, with their release resistors scaled to keep the
+  release time:
+
+  ============================================================ ==================================
+  Change                                                       Result (bridge bench at 50 mA and
+                                                               58 mA, ss_cold; bounce at ff_cold)
+  ============================================================ ==================================
+  as before: catch PMOS 4, NMOS 2, of 38 and 12 units          1.654 V and 1.662 V, 0.080 V
+  catch PMOS 6, NMOS 3 of the same totals, release resistors   1.494 V and 1.503 V, 0.096 V
+  1.8 kohm and 1.9 kohm (chosen)
+  the same with the release resistors unchanged                1.356 V and 1.368 V, 0.120 V
+  catch PMOS 8, NMOS 4, release resistors 1.35 kohm and        1.341 V and 1.349 V; at 25 mA and
+  1.5 kohm                                                     tt, idle own current 375 uA
+                                                               against 174 uA and bounce 0.059 V
+                                                               against 0.034 V
+  ============================================================ ==================================
+
+  With the chosen sizes the bridge bench at 25 mA gives, against before: idle own current 261 uA
+  and 174 uA at tt, 451 uA and 317 uA at ff_cold; supply bounce 0.046 V and 0.034 V at tt, 0.070 V
+  and 0.051 V at ff_cold; device stress 1.31 V and 1.34 V at tt, 1.33 V and 1.47 V at ss_cold.
+  A slower release lets the outgoing catch conduct longer against the incoming main switch, so
+  the bounce rises; a larger catch does the same through its size.
 
 
 Carrier and PWM core
@@ -408,9 +434,58 @@ alone                                                        cores, no figure
 the chosen hint, startup deck at every corner, clamps across  ff_cold stop at 83.24 us, 0.24 us
 C2 alone                                                     after EN fell; tt, ss_hot and
                                                              ss_cold to the end
-the same hint held flat while bias_en is low instead of EN   see the sweep table (chosen)
+the same hint held flat while bias_en is low instead of EN   see the sweep table (chosen before)
 ============================================================ =========================================
 
+Further settings on the hint held by bias_en, each one run from the CI record's idle deck of
+commit 50536d8 (tt unless named, EN at 1 us), measured from 8 us to 14 us, all with gear,
+reltol 1e-4 and xtrtol 7. Timepoints are ngspice's transient timepoints, rejected ones included,
+as in the sweep table:
+
+============================================================ =========================================
+Setting                                                      Iterations and timepoints a us
+============================================================ =========================================
+as swept on commit 50536d8                                   5,790 and 1,790
+chgtol 1e-13                                                 4,880 and 1,470
+abstol 1e-10, vntol 1e-5                                     5,570 and 1,790
+KLU                                                          5,790 and 1,790 (chosen, see the sweep
+                                                             table)
+KLU, chgtol 1e-13                                            4,860 (tt), 5,060 (ss_cold), 5,080
+                                                             (ff_cold)
+KLU, chgtol 1e-12                                            3,830 (tt), 3,770 (ss_cold), 4,050
+                                                             (ff_cold)
+KLU, chgtol 1e-12, hint capacitor 10 nF                      4,300 (tt), 4,240 (ss_cold), 4,510
+                                                             (ff_cold); stops, see below
+KLU, chgtol 1e-11, hint capacitor 100 nF                     3,700 (tt)
+============================================================ =========================================
+
+- **chgtol and the hint.** The truncation tolerance of a charge is reltol times the larger of the
+  charge and chgtol. With chgtol at 1e-12 and the hint's 100 pF, the hint's own tolerance was
+  loosened wherever its charge fell below 1 pC, that is within 10 mV of zero, which is where it
+  must hold the step short; that is part of the 3,830. A 10 nF hint capacitor puts the hint back
+  under its relative tolerance everywhere but within 0.1 mV of zero, as 100 pF did with the
+  default chgtol, so only the small nodes of the circuit gain.
+- **chgtol 1e-12 stopped at source edges.** KLU, chgtol 1e-12 and the 10 nF hint (commit 616271c)
+  ran the sweep's idle deck to 41 us at all four corners (3,780 to 4,370 iterations and 15 s to
+  18 s of CPU a microsecond), but the startup bench stopped at ff_cold at 87.5006 us, 0.6 ns into
+  the rising CLKC edge 1.5 us after EN rose again, while the sequencer counted ('trouble with node
+  vdd_bond'); ss_cold ran to the end. A second isolated node of the same kind, oscillating while
+  CLKC and the sequencer's slowed clock cross mid-supply and held flat once the clock stops, then
+  let the startup bench at tt stop at 86.0006 us, 0.6 ns into EN's second rise. The bridge bench,
+  which had taken the same options so that the sweep's 100 us bridge runs would test them, stopped
+  at tt at 90.2 us ('trouble with node vdd_wire', the bench's bonded VDD, which has no decoupling
+  there), while ss_hot and ff_cold ran to the end; single 100 us runs of that deck with chgtol
+  alone, with the project's options alone, with KLU alone, with both on the bridge as it was before
+  the catch change, and with both and without KLU at duty 0.5 and 0.65 at tt and 0.5 at ss_hot
+  all ran to the end. Each stop falls
+  within a 1 ns source ramp, where the step grows from the breakpoint while the logic it drives
+  switches, and the hint does not reach those edges. So chgtol stays at its default, the hint at
+  100 pF, and the whole-circuit decks keep KLU alone, which follows the default solver's Newton
+  path; the bridge bench keeps the project's options. KLU alone ran the startup deck at ff_cold
+  to the end (supply bounce 0.095 V, device stress 1.54 V, recovery 13.5 us), and so did KLU with
+  chgtol 1e-13 and a 1 nF hint, which was not swept. The sweep table, which ``make sweep`` writes
+  from the present setting's runs, does not hold the runs of this paragraph; their figures are the
+  ones given here.
 - **Hint near zero.** Near zero charge the truncation tolerance of the hint's capacitor falls to
   chgtol, and with EN low the unbiased first stage rests at zero difference, so the first hint cut
   every step on microvolt glitches while EN was low. The hint is now held flat while EN is low.
