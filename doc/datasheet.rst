@@ -57,7 +57,7 @@ Figures
 -------
 
 Every figure below comes from the schematic with the kit's corner models, from ``signoff run
-signoff/varpwm.toml`` in a run of ``.ci/run`` on commit 50536d8. No figure comes from an extracted
+signoff/varpwm.toml`` in a run of ``.ci/run`` on commit 2ba66f9. No figure comes from an extracted
 layout yet. The edge-delay spread is taken on the schematic of pwm_core, which is not drawn yet.
 
 =============================== ================== ========= ========= ========= =========
@@ -69,24 +69,25 @@ int2 phase margin, dm / cm      55 / 45 deg        82 / 79   85 / 80   86 / 84  
 Carrier start-up                at most 20 us      9         9         9         9
 Carrier servo overshoot         at most 25 %       9.9       9.9       10.0      10.2
 Comparator delay                at most 5 ns       4.08      4.20      4.64      4.34
-Bridge dead time (25 mA)        at most 3 ns       1.61      2.00      1.95      1.43
-Bridge edge, 10 % to 90 %       0.5 ns to 2 ns     0.57-1.00 0.63-1.11 0.62-1.15 0.54-0.70
-Bridge supply bounce            at most 0.1 V      0.034     0.025     0.025     0.051
-Bridge device stress            at most 1.65 V     1.34      1.42      1.47      1.44
+Bridge dead time (25 mA)        at most 3 ns       1.55      1.94      1.91      1.36
+Bridge edge, 10 % to 90 %       0.5 ns to 2 ns     0.59-0.92 0.65-1.33 0.62-1.35 0.56-0.86
+Bridge supply bounce            at most 0.1 V      0.046     0.031     0.029     0.070
+Bridge device stress            at most 1.65 V     1.31      1.27      1.33      1.41
 Release after EN                8 CLKC periods     8         8         8         8
 Edge-delay spread               at most 2 ns       0.20      0.14      0.16      0.28
-Device stress, +-90 % input     at most 1.65 V     1.46      1.58      1.63      1.52
-Supply bounce, +-90 % input     at most 0.1 V      0.053     0.047     0.046     0.066
-VDD bounce, +-90 % input        at most 10 mV      0.91      0.59      0.59      1.26
-Efficiency at 10 mW             at least 78 %      88.3      87.4      88.3      87.3
+Device stress, +-90 % input     at most 1.65 V     1.39      1.42      1.47      1.47
+Supply bounce, +-90 % input     at most 0.1 V      0.063     0.052     0.050     0.084
+VDD bounce, +-90 % input        at most 10 mV      0.84      0.55      0.59      1.26
+Efficiency at 10 mW             at least 78 %      87.5      87.1      88.0      86.0
 VDD bounce at 10 mW             at most 10 mV      0.84      0.55      0.58      1.26
-Idle supply current             at most 1.2 mA     0.724
-Output offset, ten samples      at most 5 mV       0.05-1.36
+Idle supply current             at most 1.2 mA     0.811
+Output offset, ten samples      at most 5 mV       0.05-1.35
 Pop, ten samples                at most 20 mV      6.2-30.1
 Start-up to 1 %                 at most 50 us      16.5      12.5      13.5      16.5
 Overload recovery to 1 %        at most 20 us      15.5      18.5      18.5      13.5
-Pop at EN low and high again    at most 20 mV      0.8 / 3.6 1.1 / 5.5 1.1 / 5.1 2.9 / 3.6
-Device stress after overload    at most 1.65 V     1.53      1.62      1.67      1.60
+Pop at EN low and high again    at most 20 mV      0.8 / 3.5 1.1 / 5.5 1.1 / 5.1 2.9 / 3.6
+Supply bounce after overload    at most 0.1 V      0.076     0.060     0.061     0.095
+Device stress after overload    at most 1.65 V     1.44      1.47      1.51      1.54
 =============================== ================== ========= ========= ========= =========
 
 The carrier start-up includes the eight periods of hold. Idle, efficiency and every step of the
@@ -96,9 +97,10 @@ ten mismatch samples. After release the loop filter has to take up the offsets o
 and the carrier, and the loop overshoots while it does. Without mismatch the pop is 5.0 mV.
 Overload recovery after 1.5 x full scale is 13.5 us to 18.5 us. int2's clamps sit across C2 alone,
 so C2 does not wind up during the overload, and what remains is a slow closed-loop tail of about
-6.5 us. At ss_cold, 1.5 us after the overload ends, the outn leg stands 1.67 V above PVSS, over
-the 1.65 V device-stress limit, while the receiver current lifts it through the high-side body
-diode during the dead time.
+6.5 us. The catch switches hold the legs through the dead time at the receiver's overload current,
+so the largest voltage across a bridge device after the overload is 1.54 V (ff_cold), where it was
+1.67 V at ss_cold with smaller catches; their larger share raised the supply bounce after the
+overload at ff_cold from 0.079 V to 0.095 V, within its 0.1 V.
 
 Efficiency against load power comes from four whole-circuit runs at tt with 0.05 V to 0.3 V of DC
 input (``make curves`` on commit 7bfd73b, schematic, before the integrator and decoupling changes,
@@ -114,11 +116,11 @@ Efficiency (%)               56.5    77.3    88.3    90.9
 .. image:: efficiency_tt.png
 
 A 10 kHz tone at -1 dBFS through the whole circuit at tt (tone bench, which ``make tone`` runs,
-in the CI run on commit 50536d8, schematic, 141 us) gives -51.8 dB of THD in its tone period from
-40 us after EN, against the tone_thd row's -50 dB. The largest harmonics are the third (2.6 mV)
-and the second (1.6 mV) on a 0.80 V fundamental. Before it measures, the bench checks that the
-fundamental's amplitude agrees between the two half periods within 0.03 %. The plot is from the
-same run.
+in the CI run on commit 2ba66f9, schematic, 141 us) gives -51.8 dB of THD in its tone period from
+40 us after EN, against the tone_thd row's -50 dB, on a 0.80 V fundamental. Before it measures,
+the bench checks that the fundamental's amplitude agrees between the two half periods within
+0.03 %. The plot is from the CI run on commit 50536d8, before the catch change, which gave
+-51.8 dB too, with the third harmonic (2.6 mV) and the second (1.6 mV) the largest.
 
 .. image:: tone_tt.png
 
@@ -132,8 +134,9 @@ From the model
 
 These figures come from the real-number model of the loop, whose coefficients the ``model`` bench
 measures at each corner with block benches on the schematic (``signoff run`` in the run of
-``.ci/run`` on commit 50536d8). THD+N is taken at 1 kHz and -3 dBFS from 20 Hz to 20 kHz, with the
-input noise of int1's .noise run as seeded samples.
+``.ci/run`` on commit 2ba66f9, which gave the figures of commit 50536d8 to the digits given).
+THD+N is taken at 1 kHz and -3 dBFS from 20 Hz to 20 kHz, with the input noise of int1's .noise
+run as seeded samples.
 
 =============================== ================== ========= ========= ========= =========
 Figure                          Limit              tt        ss_hot    ss_cold   ff_cold
@@ -172,7 +175,7 @@ The limit is 0.3 dB. ss_cold and ff_cold were not run.
 Test counter
 ~~~~~~~~~~~~
 
-From the CI run on commit 50536d8. The logic bench and the reset test run the RTL in Icarus,
+From the CI run on commit 2ba66f9. The logic bench and the reset test run the RTL in Icarus,
 and the flow takes the counter through the kit's stock OpenROAD flow and times the routed design
 with the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries, each with a 5 % derate.
 

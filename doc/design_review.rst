@@ -164,11 +164,13 @@ in ``signoff/pending``.
        Every stop with looser control falls on the step in which the comparator starts to switch.
      - reltol stays 1e-4. The edge probes are replaced by a step hint on the comparator's first
        stage (a windowed sine of its output difference), so trtol is back to 7. The decoupling
-       removes the picosecond steps at CLKC edges.
+       removes the picosecond steps at CLKC edges. The whole-circuit decks solve with KLU.
      - ``make speed`` and the robustness sweep (``make sweep``, doc/sweep.rst), which keeps every
        stop. The sweep of the first hint stopped three mismatch samples. With the present hint,
-       held by bias_en, all 17 runs on commit 50536d8 ran to their end, at 5,100 to 5,550
-       iterations a microsecond, not the 3,300 aimed at. Open in ``signoff/pending`` (speed).
+       held by bias_en, and KLU, all 17 runs on commit 29d9be0 ran to their end, at 5,100 to 5,560
+       iterations and 15.7 s to 25.0 s of CPU a microsecond on a loaded machine, not the 3,300
+       and 13 s aimed at. chgtol 1e-12 gave about a quarter fewer iterations but stopped the
+       startup and bridge benches within 1 ns source edges. Open in ``signoff/pending`` (speed).
    * - R18
      - serious
      - A slow closed-loop pole next to int2's zero left a tail of about 5 us after release and

@@ -117,7 +117,11 @@ Bridge
   and 174 uA at tt, 451 uA and 317 uA at ff_cold; supply bounce 0.046 V and 0.034 V at tt, 0.070 V
   and 0.051 V at ff_cold; device stress 1.31 V and 1.34 V at tt, 1.33 V and 1.47 V at ss_cold.
   A slower release lets the outgoing catch conduct longer against the incoming main switch, so
-  the bounce rises; a larger catch does the same through its size.
+  the bounce rises; a larger catch does the same through its size. In the CI run on commit
+  2ba66f9 the startup bench gives 1.443 V, 1.467 V, 1.514 V and 1.542 V of device stress after the
+  overload (tt, ss_hot, ss_cold, ff_cold) and 0.095 V of supply bounce at ff_cold, against 0.079 V
+  before, within the row's 0.1 V; efficiency at 10 mW went from 88.3 % to 87.5 % at tt and from
+  87.3 % to 86.0 % at ff_cold.
 
 
 Carrier and PWM core

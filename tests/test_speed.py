@@ -36,6 +36,7 @@ def test_run_that_stopped_fails_even_with_both_pauses():
 
 
 def test_landed_settings_put_back_the_probes_without_the_hint():
-    text = speed.landed("bhint hint 0 v=tanh(v(a))\n+ *2\nchint hint 0 100p\nxdut a b varpwm\n")
+    text = speed.landed(".option klu\nbhint hint 0 v=tanh(v(a))\n+ *2\nchint hint 0 100p\nxdut a b varpwm\n")
     assert "hint" not in text and "xdut a b varpwm" in text
     assert "abridge_guard" in text and ".option xtrtol=1" in text
+    assert "klu" not in text

@@ -14,7 +14,7 @@ SPAN = 20e-6                       # measured after settling
 # LANDED SETTINGS
 # The benches as they stood before the step hint: digital probes on the comparator output and the
 # legs put a timepoint on every edge, and as XSPICE devices they cut trtol to 1. The whole-circuit
-# solver options that came with the hint (KLU, chgtol) go too.
+# solver option that came after the hint (KLU) goes too.
 PROBES = """abridge_guard [xdut.cmp outp outn] [guard_cmp guard_outp guard_outn] guard_bridge
 .model guard_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)"""
 

@@ -113,37 +113,42 @@ The layout fault (one summing resistor unit left out) waits for the drawn pwm_co
 ## Whole-circuit simulation
 
 Every whole-circuit bench runs with method gear, reltol 1e-4 and trtol 7 (xtrtol 7 for the count
-bench, whose XSPICE devices would cut trtol to 1). The kit's MOS model has no voltage limiting, and
-when Newton fails ngspice retries its OSDI devices from the diverged iterate, so a run that takes
-one large step across the start of a comparator edge ends with 'timestep too small'. A step hint
-in `benches/board.inc` guards against it. It is an isolated node with 100 pF on it that follows
-the difference x of the comparator's first-stage outputs as sin(x/2 mV) exp(-(x/20 mV)^2), held
-flat while the sequencer's bias_en is low. It loads nothing, and within about 30 mV of every real
-crossing of the first stage, whatever the comparator's offset, its truncation error keeps the
-steps short. It replaces the digital edge probes of the earlier benches, which cut trtol to 1.
-Held by EN instead of bias_en, it went flat while the loop still ran after EN fell, and the
-startup deck stopped there at ff_cold.
+bench, whose XSPICE devices would cut trtol to 1), and with the KLU solver (`.option klu` in
+`benches/board.inc`), which takes the same Newton path as ngspice's default sparse solver at less
+CPU an iteration. KLU breaks .noise, so the block benches keep the default. The kit's MOS model
+has no voltage limiting, and when Newton fails ngspice retries its OSDI devices from the diverged
+iterate, so a run that takes one large step across the start of a comparator edge ends with
+'timestep too small'. A step hint in `benches/board.inc` guards against it. It is an isolated
+node with 100 pF on it that follows the difference x of the comparator's first-stage outputs as
+sin(x/2 mV) exp(-(x/20 mV)^2), held flat while the sequencer's bias_en is low. It loads nothing,
+and within about 30 mV of every real crossing of the first stage, whatever the comparator's
+offset, its truncation error keeps the steps short. It replaces the digital edge probes of the
+earlier benches, which cut trtol to 1. Held by EN instead of bias_en, it went flat while the loop
+still ran after EN fell, and the startup deck stopped there at ff_cold.
 
 The robustness sweep (`make sweep`, table in doc/sweep.rst) runs the idle deck for 41 us at every
 corner and over the ten mismatch samples at tt, and the bridge bench for 100 us at three corners.
-On commit 50536d8 (the recipe's three runs, started by hand with more parallel jobs) all 17 runs
-ran to their end, the idle runs at 5,100 to 5,550 Newton iterations and 1,560 to 1,730 timepoints
-a simulated microsecond. Every stop of the earlier settings is kept in doc/failures.rst (step hint
-and solver settings). `make speed` at tt gave 5,650 iterations, 1,750 timepoints and 23 s of CPU
-(loaded machine) a simulated microsecond after settling for idle on commit 614cee8, and the same
-for count, against about 6,400 iterations for the edge-probe settings, which now stop at
-12.25 us. That is not the half aimed at (signoff/pending, speed).
+On commit 29d9be0 (the bridge runs on 0a6029e, with the same bridge deck and cells; the recipe's
+three runs started by hand with more parallel jobs) all 17 runs ran to their end, the idle runs
+at 5,100 to 5,560 Newton iterations, 1,560 to 1,740 timepoints and 15.7 s to 25.0 s of CPU
+(loaded machine) a simulated microsecond, where the sweep on commit 50536d8, before KLU, took
+29 s to 40 s at the same iterations. A looser chgtol (1e-12) cut the iterations by about a quarter
+but stopped the startup and bridge benches within 1 ns source edges, so it was not taken. Every
+stop of the earlier settings is kept in doc/failures.rst (step hint and solver settings). `make
+speed` was last run on commit 614cee8, before KLU: 5,650 iterations, 1,750 timepoints and 23 s of
+CPU (loaded machine) a simulated microsecond after settling for idle at tt, and the same for
+count, against about 6,400 iterations for the edge-probe settings, which now stop at 12.25 us.
+Neither is the half aimed at (signoff/pending, speed).
 
 ## Results
 
 Every figure below comes from `signoff run signoff/varpwm.toml` in a run of `.ci/run` on a clean
-clone of commit 50536d8, with a read-only copy of the shared folder beside it and an empty HOME
-(100 minutes of wall time and 573 CPU minutes on eight cores, with other simulations running
-alongside for its first 15 minutes; SIGNOFF OPEN with 42 of 47 spec items passed and all three
-planted faults caught). The commits after it change documents, the sweep table, a comment in
-cells/int2.spice and `signoff/pending`, and no device, bench deck or bench script that signoff
-runs. The transistor figures are on the schematic
-with the kit's corner models. THD+N, the loop phase margin and the unity-gain frequency come from
+clone of commit 2ba66f9, with a read-only copy of the shared folder beside it and an empty HOME
+(85 minutes of wall time and 508 CPU minutes on eight cores, with nothing else running; SIGNOFF
+OPEN with 43 of 47 spec items passed and all three planted faults caught). The commits after it
+change documents, README and datasheet figures, `signoff/pending`, a comment in varpwm/speed.py
+and one test, and no device, bench deck or bench script that signoff runs. The transistor
+figures are on the schematic with the kit's corner models. THD+N, the loop phase margin and the unity-gain frequency come from
 the model, with coefficients from block benches on the schematic at each corner. The counter's
 figures come from its RTL and its routed layout. None comes from an extracted analog layout.
 
@@ -157,29 +162,29 @@ figures come from its RTL and its routed layout. None comes from an extracted an
 | carrier_overshoot (%) | carrier | at most 25 | 9.9 | 9.9 | 10.0 | 10.2 |
 | carrier_startup (us) | carrier | at most 20 | 9 | 9 | 9 | 9 |
 | comparator_delay (ns, project) | pwm_cmp | at most 5 | 4.08 | 4.20 | 4.64 | 4.34 |
-| dead_time (ns, project) | bridge | at most 3 | 1.61 | 2.00 | 1.95 | 1.43 |
-| supply_bounce_bridge (V, project) | bridge | at most 0.1 | 0.034 | 0.025 | 0.025 | 0.051 |
-| device_stress_bridge (V, project) | bridge | at most 1.65 | 1.34 | 1.42 | 1.47 | 1.44 |
-| edge_time_max (ns, project) | bridge | at most 2 | 1.00 | 1.11 | 1.15 | 0.70 |
-| edge_time_min (ns, project) | bridge | at least 0.5 | 0.57 | 0.63 | 0.62 | 0.54 |
+| dead_time (ns, project) | bridge | at most 3 | 1.55 | 1.94 | 1.91 | 1.36 |
+| supply_bounce_bridge (V, project) | bridge | at most 0.1 | 0.046 | 0.031 | 0.029 | 0.070 |
+| device_stress_bridge (V, project) | bridge | at most 1.65 | 1.31 | 1.27 | 1.33 | 1.41 |
+| edge_time_max (ns, project) | bridge | at most 2 | 0.92 | 1.33 | 1.35 | 0.86 |
+| edge_time_min (ns, project) | bridge | at least 0.5 | 0.59 | 0.65 | 0.62 | 0.56 |
 | sequencer_release (periods, project) | sequencer | exactly 8 | 8 | 8 | 8 | 8 |
 | sequencer_stop (ns, project) | sequencer | at most 1000 | 900.6 | 900.9 | 900.8 | 900.4 |
 | edge_delay_spread (ns) | delay | at most 2 (stretch 0.5) | 0.20 | 0.14 | 0.16 | 0.28 |
-| device_stress_delay (V, project) | delay | at most 1.65 | 1.46 | 1.58 | 1.63 | 1.52 |
-| supply_bounce_delay (V, project) | delay | at most 0.1 | 0.053 | 0.047 | 0.046 | 0.066 |
-| vdd_bounce_delay (mV, project) | delay | at most 10 | 0.91 | 0.59 | 0.59 | 1.26 |
-| efficiency (%) | efficiency | at least 78 | 88.3 | 87.4 | 88.3 | 87.3 |
-| supply_bounce_efficiency (V, project) | efficiency | at most 0.1 | 0.035 | 0.026 | 0.025 | 0.051 |
+| device_stress_delay (V, project) | delay | at most 1.65 | 1.39 | 1.42 | 1.47 | 1.47 |
+| supply_bounce_delay (V, project) | delay | at most 0.1 | 0.063 | 0.052 | 0.050 | 0.084 |
+| vdd_bounce_delay (mV, project) | delay | at most 10 | 0.84 | 0.55 | 0.59 | 1.26 |
+| efficiency (%) | efficiency | at least 78 | 87.5 | 87.1 | 88.0 | 86.0 |
+| supply_bounce_efficiency (V, project) | efficiency | at most 0.1 | 0.046 | 0.031 | 0.029 | 0.070 |
 | vdd_bounce_efficiency (mV, project) | efficiency | at most 10 | 0.84 | 0.55 | 0.58 | 1.26 |
-| device_stress_efficiency (V, project) | efficiency | at most 1.65 | 1.35 | 1.42 | 1.48 | 1.44 |
-| idle_current (mA) | idle | at most 1.2 | 0.724 | | | |
-| offset (mV), ten samples at tt | idle | at most 5 | 0.05 to 1.36 | | | |
+| device_stress_efficiency (V, project) | efficiency | at most 1.65 | 1.31 | 1.27 | 1.33 | 1.41 |
+| idle_current (mA) | idle | at most 1.2 | 0.811 | | | |
+| offset (mV), ten samples at tt | idle | at most 5 | 0.05 to 1.35 | | | |
 | pop (mV, project), ten samples at tt | idle | at most 20 | **6.2 to 30.1** | | | |
 | startup (us) | startup | at most 50 | 16.5 | 12.5 | 13.5 | 16.5 |
 | overload_recovery (us) | startup | at most 20 | 15.5 | 18.5 | 18.5 | 13.5 |
-| pop_en_fall / pop_en_rise_again (mV, project) | startup | at most 20 | 0.83 / 3.56 | 1.09 / 5.53 | 1.07 / 5.08 | 2.89 / 3.64 |
-| supply_bounce_overload (V, project) | startup | at most 0.1 | 0.068 | 0.056 | 0.058 | 0.079 |
-| device_stress_overload (V, project) | startup | at most 1.65 | 1.534 | 1.619 | **1.670** | 1.597 |
+| pop_en_fall / pop_en_rise_again (mV, project) | startup | at most 20 | 0.83 / 3.55 | 1.10 / 5.51 | 1.06 / 5.08 | 2.90 / 3.63 |
+| supply_bounce_overload (V, project) | startup | at most 0.1 | 0.076 | 0.060 | 0.061 | 0.095 |
+| device_stress_overload (V, project) | startup | at most 1.65 | 1.443 | 1.467 | 1.514 | 1.542 |
 | tone_thd (dB) | tone | at most -50 | -51.8 | | | |
 | thd_n (dB), model | model | at most -70 (stretch -80) | -87.1 | -84.8 | -86.4 | -88.8 |
 | loop_pm (deg), model | model | at least 45 | 69.7 | 70.9 | 71.9 | 67.5 |
@@ -193,20 +198,24 @@ figures come from its RTL and its routed layout. None comes from an extracted an
 The edge-delay spread is taken on the schematic of pwm_core, which is not drawn yet. The carrier
 start-up includes the eight periods of hold, in which the servo runs without its filter. Idle,
 efficiency and each step of the delay bench are measured from 25 us after EN or later, and the
-tone from 40 us after EN. The analog
-decoupling holds on-chip VDD to VSS within 1.3 mV of the pad supply at every corner, and the idle
-current is 0.724 mA against 0.722 mA without it (CI run on commit 7bfd73b). The pop misses its
-limit in three of the ten mismatch samples, because after release the loop filter has to take up
-the offsets of the comparator and the carrier and the loop overshoots while it does. Without
+tone from 40 us after EN. The analog decoupling holds on-chip VDD to VSS within 1.3 mV of the pad
+supply at every corner (0.722 mA of idle current without it and 0.724 mA with it in the CI run on
+commit 7bfd73b). The idle current is now 0.811 mA: the larger catch switches raised the bridge's
+own idle current from 174 uA to 261 uA at tt (bridge bench). The pop misses its limit in three of
+the ten mismatch samples, because after release the loop filter has to take up the offsets of the
+comparator and the carrier and the loop overshoots while it does. Without
 mismatch it is 5.0 mV. With int2's clamps across C2 alone the startup bench prints every figure
 at every corner. Recovery after the overload is within the row's 20 us but reaches 18.5 us at
-ss_hot and ss_cold, against the 15 us that the plan budgets, and 1.5 us after the overload ends
-at ss_cold the outn leg stands 1.670 V above PVSS, over the device_stress_overload row's 1.65 V.
-The tone gives -51.8 dB of THD, mostly the third harmonic (2.6 mV) and the second (1.6 mV) on a
-0.8 V fundamental (plot in doc/tone_tt.png, from the same run).
+ss_hot and ss_cold, against the 15 us that the plan budgets. After the overload the catch
+switches now hold each leg at its rail through the dead time at the receiver's current, so the
+largest voltage across a bridge device is 1.54 V, where the CI run on commit 50536d8 found 1.670 V
+at ss_cold; the supply bounce after the overload rose to 0.095 V at ff_cold, within its 0.1 V.
+The tone gives -51.8 dB of THD on a 0.8 V fundamental. The plot in doc/tone_tt.png comes from the
+CI run on commit 50536d8, before the catch change, which gave -51.8 dB too, mostly the third
+harmonic (2.6 mV) and the second (1.6 mV).
 
 The count and agree benches are cut at one minute in CI. They run the whole circuit for 75 us
-(twelve times) and 79 us (four times), at about 25 s of CPU a simulated microsecond, which CI
+(twelve times) and 79 us (four times), at 16 s to 25 s of CPU a simulated microsecond, which CI
 can't hold next to the other whole-circuit runs. `make count` and `make agree` run them to their
 end. The agree bench was last run to its end on commit 3799afc at tt (0.023 dB) and 65ae921 at
 ss_hot (0.052 dB), before the integrator and decoupling changes. Every unmet or unmeasured row
