@@ -490,6 +490,10 @@ KLU, chgtol 1e-11, hint capacitor 100 nF                     3,700 (tt)
   chgtol 1e-13 and a 1 nF hint, which was not swept. The sweep table, which ``make sweep`` writes
   from the present setting's runs, does not hold the runs of this paragraph; their figures are the
   ones given here.
+- **Speed figures of a stopped run.** ngspice writes 'timestep too small' to stderr, and the speed
+  bench read only stdout, so on commit bf50a4d the landed settings' run, stopped at 10.76 us,
+  printed 3,137 iterations a microsecond as if it had ended. The bench reads both now, as the
+  sweep does, and the agree bench and the efficiency curve also fail on a stop.
 - **Hint near zero.** Near zero charge the truncation tolerance of the hint's capacitor falls to
   chgtol, and with EN low the unbiased first stage rests at zero difference, so the first hint cut
   every step on microvolt glitches while EN was low. The hint is now held flat while EN is low.

@@ -1,3 +1,5 @@
+import subprocess
+
 import pytest
 
 from varpwm import speed
@@ -33,6 +35,17 @@ def test_run_that_stopped_fails_even_with_both_pauses():
                dict(cpu=101, points=5001, rejected=901, iterations=40100))
     with pytest.raises(ValueError, match="stopped at 12.247 us"):
         speed.parse("doAnalyses: TRAN:  Timestep too small; time = 1.22469e-05, timestep = 6.25e-21\n" + text)
+
+
+def test_stop_that_ngspice_writes_to_stderr_fails_the_run():
+    # The landed settings stopped at 10.76 us with the stop on stderr and both pauses on stdout,
+    # and the figures of the stopped run were printed as if it had ended.
+    text = log(dict(cpu=100, points=5000, rejected=900, iterations=40000),
+               dict(cpu=101, points=5001, rejected=901, iterations=40100))
+    result = subprocess.CompletedProcess([], 0, stdout=text,
+                                         stderr="doAnalyses: TRAN:  Timestep too small; time = 1.07605e-05, timestep = 6.25e-21\n")
+    with pytest.raises(ValueError, match="stopped at 10.761 us"):
+        speed.figures_of(result)
 
 
 def test_landed_settings_put_back_the_probes_without_the_hint():

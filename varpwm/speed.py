@@ -68,6 +68,11 @@ def per_us(figures):
             "settling_cpu_s": figures["cpu_s"][0]}
 
 
+def figures_of(result):
+    """Cost a simulated microsecond from a finished ngspice run; ngspice writes a stop to stderr."""
+    return per_us(parse(result.stdout + result.stderr))
+
+
 def main():
     root = Path.cwd()
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -85,7 +90,7 @@ def main():
     failed = False
     for name, result in done.items():
         try:
-            figures = per_us(parse(result.stdout))
+            figures = figures_of(result)
         except ValueError as error:
             print(f"speed: {name}: {error}; see {folder / f'speed_{name}.log'}", file=sys.stderr)
             failed = True

@@ -135,10 +135,12 @@ at 5,100 to 5,560 Newton iterations, 1,560 to 1,740 timepoints and 15.7 s to 25.
 29 s to 40 s at the same iterations. A looser chgtol (1e-12) cut the iterations by about a quarter
 but stopped the startup and bridge benches within 1 ns source edges, so it was not taken. Every
 stop of the earlier settings is kept in doc/failures.rst (step hint and solver settings). `make
-speed` was last run on commit 614cee8, before KLU: 5,650 iterations, 1,750 timepoints and 23 s of
-CPU (loaded machine) a simulated microsecond after settling for idle at tt, and the same for
-count, against about 6,400 iterations for the edge-probe settings, which now stop at 12.25 us.
-Neither is the half aimed at (signoff/pending, speed).
+speed` on commit bf50a4d (the circuit and decks of 2ba66f9, three runs on an otherwise idle
+machine) gives 5,680 iterations, 1,760 timepoints and 14.1 s of CPU a simulated microsecond after
+settling for idle at tt, and 5,680 iterations and 14.4 s for count, against the 3,300 iterations
+and 13 s aimed at (signoff/pending, speed). The edge-probe settings that it compares with stopped
+at 10.76 us on this circuit; they gave about 6,400 iterations a microsecond on the circuit as it
+first landed.
 
 ## Results
 
