@@ -159,14 +159,15 @@ integrator change, and not run again since).
 
 The agree bench compares the model with the whole transistor circuit on a 10 kHz tone at
 -6 dBFS. It runs 79 us of the whole circuit, which CI can't hold, so CI cuts it and its row
-stands in the pending list. It was last run to its end with the agree_full bench, which
-``make agree`` runs, on the integrators as they stood before the settling change.
+stands in the pending list. It was run to its end with the agree_full bench, which ``make agree``
+runs: at tt on commit e4676ab, the present circuit, with four other whole-circuit runs beside it,
+and at ss_hot on the integrators as they stood before the settling change.
 
 ========== ========== ================= ================= ========== ==============
 Corner     Commit     Transistors (V)   Model (V)         Difference CPU, whole
                                                                      circuit
 ========== ========== ================= ================= ========== ==============
-tt         3799afc    0.44972           0.45089           0.023 dB   49 minutes
+tt         e4676ab    0.45022           0.45101           0.015 dB   29 minutes
 ss_hot     65ae921    0.44544           0.44810           0.052 dB   39 minutes
 ========== ========== ================= ================= ========== ==============
 

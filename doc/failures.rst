@@ -494,6 +494,10 @@ KLU, chgtol 1e-11, hint capacitor 100 nF                     3,700 (tt)
   bench read only stdout, so on commit bf50a4d the landed settings' run, stopped at 10.76 us,
   printed 3,137 iterations a microsecond as if it had ended. The bench reads both now, as the
   sweep does, and the agree bench and the efficiency curve also fail on a stop.
+- **Count bench to its end.** ``make count`` on commit e4676ab at tt (-0.5, 0 and +0.5 of full
+  scale) ended each run near 73.8 us of 75 us with 'time reversal in Icarus Shim VPI': ngspice
+  rejected a step after d_cosim had already advanced the counter past it. Not yet traced or fixed;
+  the count rows stay open.
 - **Hint near zero.** Near zero charge the truncation tolerance of the hint's capacitor falls to
   chgtol, and with EN low the unbiased first stage rests at zero difference, so the first hint cut
   every step on microvolt glitches while EN was low. The hint is now held flat while EN is low.

@@ -219,8 +219,10 @@ harmonic (2.6 mV) and the second (1.6 mV).
 The count and agree benches are cut at one minute in CI. They run the whole circuit for 75 us
 (twelve times) and 79 us (four times), at 16 s to 25 s of CPU a simulated microsecond, which CI
 can't hold next to the other whole-circuit runs. `make count` and `make agree` run them to their
-end. The agree bench was last run to its end on commit 3799afc at tt (0.023 dB) and 65ae921 at
-ss_hot (0.052 dB), before the integrator and decoupling changes. Every unmet or unmeasured row
+end. The agree bench ran to its end on commit e4676ab at tt (0.015 dB against 0.3 dB) and was
+last run at ss_hot on commit 65ae921 (0.052 dB), before the integrator and decoupling changes.
+`make count` on commit e4676ab at tt ended all three runs near 73.8 us of 75 us with 'time
+reversal in Icarus Shim VPI' from d_cosim, so the count rows have no figure yet. Every unmet or unmeasured row
 and the drawn pwm_core with its layout fault are listed in `signoff/pending`, which CI prints.
 
 ## Tools
