@@ -53,3 +53,11 @@ def test_landed_settings_put_back_the_probes_without_the_hint():
     assert "hint" not in text and "xdut a b varpwm" in text
     assert "abridge_guard" in text and ".option xtrtol=1" in text
     assert "klu" not in text
+
+
+def test_a_run_ends_only_without_an_error_code_or_a_stop():
+    from varpwm.deck import ran_to_end
+    stop = "doAnalyses: TRAN:  Timestep too small; time = 7.39e-05, timestep = 6.25e-21\n"
+    assert ran_to_end(subprocess.CompletedProcess([], 0, stdout="done\n", stderr=""))
+    assert not ran_to_end(subprocess.CompletedProcess([], 0, stdout="done\n", stderr=stop))
+    assert not ran_to_end(subprocess.CompletedProcess([], 1, stdout="done\n", stderr=""))

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import coefficients, measure, model
-from .deck import body, run_deck, stopped_at, whole_deck
+from .deck import body, ran_to_end, run_deck, whole_deck
 from .post import DC_MEASURE, TONE_HZ, difference, period_edges
 
 LEVEL_DBFS = -6
@@ -48,7 +48,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     done = run_deck(folder, "agree", whole_deck("agree", root, body("agree", root), header, os.environ["SIGNOFF_NETLIST"]))
-    if done.returncode != 0 or stopped_at(done.stdout + done.stderr) is not None:
+    if not ran_to_end(done):
         sys.exit(f"agree: ngspice failed or stopped, see {folder / 'agree.log'}")
 
     try:

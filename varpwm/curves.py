@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, model
-from .deck import body, run_deck, stopped_at, whole_deck
+from .deck import body, ran_to_end, run_deck, whole_deck
 from .post import DC_MEASURE, EFFICIENCY_COLUMNS, WINDOW, difference, period_edges
 
 LEVELS_DBFS = (-60, -40, -30, -20, -10, -6, -3, -1)
@@ -69,7 +69,7 @@ def efficiency_curve(folder):
         place = folder / f"dcin_{dcin:g}"
         place.mkdir(parents=True, exist_ok=True)
         done = run_deck(place, "efficiency", efficiency_deck(root, header, netlist, dcin))
-        if done.returncode != 0 or stopped_at(done.stdout + done.stderr) is not None:
+        if not ran_to_end(done):
             raise measure.MeasureError(f"ngspice failed or stopped at {dcin:g} V, see {place / 'efficiency.log'}")
         return efficiency_point(place, vdd, pvdd)
 

@@ -47,6 +47,11 @@ def usage(text):
     return values
 
 
+def ran_to_end(done):
+    """Whether an ngspice run from run_deck exited cleanly without a stop, which it writes to stderr."""
+    return done.returncode == 0 and stopped_at(done.stdout + done.stderr) is None
+
+
 def stopped_at(text):
     """Time in seconds at which ngspice gave up with 'timestep too small', or None if it did not."""
     halted = re.search(r"(?i)timestep too small; time = (\S+?),", text)
