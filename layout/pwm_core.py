@@ -75,8 +75,71 @@ class Drawing:
 
 
 # SUMMING NETWORK
+_SUM_PITCH = 7.5  # clears Sal.b and EXTB.c between neighbouring units
+_SUM_SHIFT = 3.75  # top row offset, so the two rows' drops into the channel interleave
+_SUM_TERMINALS = (0.25, 6.37)  # Metal1 heads of an rppd unit
+_SUM_BUS_PITCH = 0.6
+_SUM_BUS_WIDTH = 0.3
+_SUM_BUSES = ["tri", "tref", "vdd", "cp", "vss", "cn", "inp", "inn", "lfp", "lfn"]  # bottom to top
+_SUM_LEFT = ["lfp", "lfn", "inp", "inn", "tri", "tref"]  # the rest leave on the right
+
+
+def _sum_rows():
+    dummy = ("vss", "vss")
+    bottom = [("tri", "cp"), ("tref", "cn")] * 9 + [("vdd", "cp"), ("vdd", "cn")]
+    top = ([("inn", "cn"), ("inp", "cp")] * 4 + [("lfn", "cn"), ("lfp", "cp")] * 4
+           + [("vdd", "cn"), ("vdd", "cp")] * 2)
+    return [dummy] + bottom + [dummy], [dummy] + top + [dummy]
+
+
+def _sum_drop(drawing, x, y0, y1):
+    drawing.box("m1", x - 0.15, y0, x + 0.15, y1)
+    drawing.via("m1", "m2", x, y1)
+
+
 def draw_sum(library):
-    raise NotImplementedError
+    drawing = Drawing(library, "pwm_sum")
+    unit = device(library, "rppd", w="0.5u", l="38.8u", b=9)
+    tap = device(library, "ptap1", w="0.78u", l="0.78u")
+    (unit_left, unit_bottom), (unit_right, unit_top) = unit.bounding_box()
+    bottom_row, top_row = _sum_rows()
+
+    # CHANNEL
+    # The bottom row is mirrored so both rows face the buses between them.
+    bottom_y = unit_top
+    bus_y = {net: bottom_y - unit_bottom + _SUM_BUS_PITCH * (index + 1)
+             for index, net in enumerate(_SUM_BUSES)}
+    top_y = bus_y[_SUM_BUSES[-1]] + _SUM_BUS_PITCH - unit_bottom
+    start = -unit_left
+    width = start + (len(top_row) - 1) * _SUM_PITCH + _SUM_SHIFT + unit_right
+
+    # UNITS AND DROPS
+    for row, x0, y, mirror, pad_y in ((bottom_row, start, bottom_y, True, bottom_y + 0.2),
+                                      (top_row, start + _SUM_SHIFT, top_y, False, top_y - 0.2)):
+        for slot, nets in enumerate(row):
+            x = x0 + slot * _SUM_PITCH
+            drawing.place(unit, x, y, mirror=mirror)
+            for offset, net in zip(_SUM_TERMINALS, nets):
+                _sum_drop(drawing, x + offset, pad_y, bus_y[net])
+
+    # SUBSTRATE TAPS
+    # Each tap sits midway between a bottom-row left drop and the top-row right drop beside it.
+    tap_x = start + (_SUM_TERMINALS[0] + _SUM_TERMINALS[1] + _SUM_SHIFT - _SUM_PITCH) / 2
+    tap_size = 0.78
+    for slot in range(len(bottom_row) + 1):
+        x = tap_x + slot * _SUM_PITCH
+        drawing.place(tap, x - tap_size / 2, bus_y["vss"] - tap_size / 2)
+        drawing.via("m1", "m2", x, bus_y["vss"])
+
+    # BUSES AND PORTS
+    ports = {}
+    half = _SUM_BUS_WIDTH / 2
+    for net, y in bus_y.items():
+        drawing.box("m2", 0, y - half, width, y + half)
+        x0, x1 = (0, 1.0) if net in _SUM_LEFT else (width - 1.0, width)
+        ports[net] = ("m2", round(x0, 3), round(y - half, 3), round(x1, 3), round(y + half, 3))
+        drawing.label(net, "m2", (x0 + x1) / 2, y)
+    return drawing, ports
 
 
 # COMPARATOR
