@@ -80,8 +80,220 @@ def draw_sum(library):
 
 
 # COMPARATOR
+def _cmp_fingers(part):
+    """Strip centres and gate spans of a kit transistor, read from its own Metal1 and GatPoly."""
+    strips, gates = set(), set()
+    for polygon in part.polygons:
+        (x0, _), (x1, _) = polygon.bounding_box()
+        if (polygon.layer, polygon.datatype) == LAYERS["m1"]:
+            strips.add(round((x0 + x1) / 2, 3))
+        elif (polygon.layer, polygon.datatype) == LAYERS["poly"]:
+            gates.add((round(x0, 3), round(x1, 3)))
+    return sorted(strips), sorted(gates)
+
+
+class _CmpRow:
+    """A multi-finger transistor placed at (x, y), with its strips and gates in cell coordinates."""
+
+    def __init__(self, drawing, kind, x, y, fingers, finger_width, length):
+        part = device(drawing.library, kind, w=f"{fingers * finger_width:g}u", l=f"{length:g}u", ng=fingers)
+        drawing.place(part, x, y)
+        strips, gates = _cmp_fingers(part)
+        self.s = [x + strip for strip in strips]
+        self.g = [(x + left, x + right) for left, right in gates]
+        self.bottom, self.top = y, y + finger_width
+        self.left, self.right = x, x + strips[-1] + 0.15
+
+
+def _cmp_wire(drawing, x, y0, y1):
+    drawing.box("m1", x - 0.08, min(y0, y1), x + 0.08, max(y0, y1))
+
+
+def _cmp_track(drawing, x0, x1, y):
+    drawing.box("m2", min(x0, x1) - 0.145, y - 0.1, max(x0, x1) + 0.145, y + 0.1)
+
+
+def _cmp_drop(drawing, x, y0, y):
+    """Metal1 from a strip end at y0 to a via1 at y."""
+    _cmp_wire(drawing, x, y0, y)
+    drawing.via("m1", "m2", x, y)
+
+
+def _cmp_gate(drawing, row, first, last, y, x=None):
+    """Poly bar across gates first..last (counted from 1) at height y, with a contact at x."""
+    x0, x1 = row.g[first - 1][0], row.g[last - 1][1]
+    if x is not None:
+        x0, x1 = min(x0, x - 0.15), max(x1, x + 0.15)
+        drawing.via("poly", "m1", x, y)
+    drawing.box("poly", x0, y - 0.15, x1, y + 0.15)
+
+
 def draw_cmp(library):
-    raise NotImplementedError
+    d = Drawing(library, "pwm_cmp")
+
+    # ROWS
+    # The input row and the mirror-stage nmos row share a top edge, and both pmos rows share a bottom edge.
+    tail = _CmpRow(d, "nmos", 1.8, 1.5, 4, 10, 2)
+    pair_bottom = tail.top + 2.0
+    dummy_left = _CmpRow(d, "nmos", 0.6, pair_bottom, 1, 4, 0.25)
+    pair = _CmpRow(d, "nmos", dummy_left.right + 0.21, pair_bottom, 4, 4, 0.25)
+    dummy_right = _CmpRow(d, "nmos", pair.right + 0.21, pair_bottom, 1, 4, 0.25)
+    p_bottom = pair.top + 1.1
+    load = _CmpRow(d, "pmos", pair.s[2] - 0.15 - 5 * 0.51, p_bottom, 10, 1, 0.13)
+    stage_x = max(load.right, dummy_right.right) + 0.21
+    stage_n = _CmpRow(d, "nmos", stage_x, pair.top - 1, 12, 1, 0.13)
+    stage_p = _CmpRow(d, "pmos", stage_x, p_bottom, 11, 1, 0.13)
+    width = stage_n.right + 0.45
+
+    y_tail = pair.bottom - 1.59
+    y_cp = pair.bottom - 1.17
+    y_cn = pair.bottom - 0.75
+    below_pair = pair.bottom - 0.27
+    y_load_n = pair.top + 0.35
+    y_load_p = pair.top + 0.77
+    y_drive = pair.top + 0.55
+    above_p = stage_p.top + 0.27
+    y_bus_n = stage_p.top + 0.8
+    y_bus_p = stage_p.top + 1.22
+    vdd_bottom = stage_p.top + 1.6
+
+    # RAILS AND TAPS
+    d.box("m1", 0, 0, width, 0.9)
+    for x in (0.3, 3.3, 6.3, 9.3, width - 1.1):
+        d.place(device(library, "ptap1", w="0.78u", l="0.78u"), x, 0.06)
+    d.box("m1", 0, vdd_bottom, width, vdd_bottom + 1.0)
+
+    # The well is kept under 3 um in one direction everywhere, so the deck generates no nBuLay of its own
+    # that would clash with the nBuLay the ntap1 cells draw.
+    d.box("nwell", 0, p_bottom - 0.31, width, stage_p.top + 0.31)
+    for x in (0.5, 4.0, 7.5, 11.0):
+        d.place(device(library, "ntap1", w="1u", l="1u"), x, vdd_bottom)
+        d.box("nwell", x - 0.24, stage_p.top, x + 1.24, vdd_bottom)
+
+    # BIAS AND TAIL
+    # The bias finger sits at the left end of the tail bank, with strips ib, vss, tail, vss and tail.
+    below_tail = tail.bottom - 0.27
+    _cmp_gate(d, tail, 1, 4, below_tail, tail.s[0])
+    _cmp_wire(d, tail.s[0], below_tail, tail.bottom)
+    for x in (tail.s[1], tail.s[3]):
+        _cmp_wire(d, x, 0.45, tail.bottom)
+    for x in (tail.s[2], tail.s[4]):
+        d.via("m1", "m2", x, tail.bottom + 5)
+    _cmp_track(d, tail.s[2], tail.s[4], tail.bottom + 5)
+    y_ib = tail.bottom + 1.0
+    d.via("m1", "m2", tail.s[0], y_ib)
+    d.box("m2", 0, y_ib - 0.1, tail.s[0] + 0.145, y_ib + 0.1)
+    _cmp_drop(d, tail.s[2], tail.top, y_tail)
+    _cmp_drop(d, tail.s[3], tail.top, y_tail)
+
+    # INPUT PAIR
+    # Fingers cn, cp, cp, cn on strips load_n, tail, load_p, tail, load_n.
+    _cmp_gate(d, pair, 1, 1, below_pair, pair.s[0])
+    _cmp_gate(d, pair, 2, 3, below_pair, pair.s[2])
+    _cmp_gate(d, pair, 4, 4, below_pair, pair.s[4])
+    for x in (pair.s[0], pair.s[4]):
+        _cmp_drop(d, x, below_pair, y_cn)
+    _cmp_drop(d, pair.s[2], below_pair, y_cp)
+    d.box("m2", 0, y_cn - 0.1, pair.s[4] + 0.145, y_cn + 0.1)
+    d.box("m2", 0, y_cp - 0.1, pair.s[2] + 0.145, y_cp + 0.1)
+    for x in (pair.s[1], pair.s[3]):
+        _cmp_drop(d, x, pair.bottom, y_tail)
+    _cmp_track(d, pair.s[1], tail.s[2], y_tail)
+    for x in (pair.s[0], pair.s[4]):
+        _cmp_drop(d, x, pair.top, y_load_n)
+    _cmp_drop(d, pair.s[2], pair.top, y_load_p)
+
+    # DUMMIES
+    # Gates and strips are tied to vss, and the left dummy's metal also carries vss up from the bottom rail.
+    for dummy, strip in ((dummy_left, 0), (dummy_right, 1)):
+        _cmp_gate(d, dummy, 1, 1, below_pair, dummy.s[strip])
+    d.box("m1", dummy_left.s[0] - 0.13, 0.45, dummy_left.s[1] + 0.13, pair.top)
+    d.box("m1", dummy_right.s[0] - 0.13, below_pair - 0.08, dummy_right.s[1] + 0.13, pair.top)
+    d.box("m1", dummy_right.s[1], stage_n.bottom + 0.35, stage_n.s[0], stage_n.bottom + 0.65)
+
+    # LOADS
+    # Diodes sit at the outer ends and the cross-coupled pairs in the middle, mirrored about the centre strip.
+    for x in load.s[1::2]:
+        _cmp_wire(d, x, load.top, vdd_bottom + 0.5)
+    for group in (load.s[0:5:2], load.s[6:11:2]):
+        for x in group:
+            d.via("m1", "m2", x, load.bottom + 0.5)
+        _cmp_track(d, group[0], group[-1], load.bottom + 0.5)
+    _cmp_gate(d, load, 1, 3, above_p, load.s[2])
+    _cmp_gate(d, load, 4, 5, above_p, load.s[4])
+    _cmp_gate(d, load, 6, 7, above_p, load.s[6])
+    _cmp_gate(d, load, 8, 10, above_p, load.s[8])
+    _cmp_drop(d, load.s[2], load.top, y_bus_n)
+    _cmp_drop(d, load.s[4], above_p, y_bus_p)
+    _cmp_drop(d, load.s[6], above_p, y_bus_n)
+    _cmp_drop(d, load.s[8], load.top, y_bus_p)
+
+    # PREAMPLIFIER OUTPUTS
+    _cmp_drop(d, load.s[4], load.bottom, y_load_n)
+    _cmp_drop(d, load.s[6], load.bottom, y_load_p)
+    _cmp_track(d, pair.s[0], pair.s[4], y_load_n)
+    _cmp_track(d, pair.s[2], load.s[6], y_load_p)
+    _cmp_track(d, load.s[2], stage_p.s[7], y_bus_n)
+    _cmp_track(d, load.s[4], stage_p.s[3], y_bus_p)
+
+    # MIRROR AND OUTPUT STAGES
+    # The odd strips of both rows line up, so each drain pair is joined by a straight Metal1 strap.
+    for x in stage_n.s[0::2]:
+        d.via("m1", "m2", x, stage_n.bottom + 0.25)
+    _cmp_track(d, stage_n.s[0], stage_n.s[12], stage_n.bottom + 0.25)
+    for x in (stage_n.s[1], stage_n.s[7]):
+        d.via("m1", "m2", x, stage_n.bottom + 0.75)
+    _cmp_track(d, stage_n.s[1], stage_n.s[7], stage_n.bottom + 0.75)
+    for x in stage_n.s[1::2]:
+        _cmp_wire(d, x, stage_n.top, stage_p.bottom)
+
+    below_stage = stage_n.bottom - 0.27
+    _cmp_gate(d, stage_n, 1, 8, below_stage, stage_n.s[1])
+    _cmp_wire(d, stage_n.s[1], below_stage, stage_n.bottom)
+    _cmp_gate(d, stage_n, 9, 10, below_stage, stage_n.s[9])
+    d.box("m1", stage_n.s[5] - 0.08, below_stage - 0.08, stage_n.s[9], below_stage + 0.08)
+    _cmp_wire(d, stage_n.s[5], below_stage, stage_n.bottom)
+    _cmp_gate(d, stage_n, 11, 12, below_stage)
+    for x in (stage_n.s[10], stage_n.s[12]):
+        _cmp_drop(d, x, stage_n.bottom, y_tail)
+    _cmp_track(d, tail.s[3], stage_n.s[12], y_tail)
+
+    # The output inverter gate runs as one poly line through both rows, contacted between them.
+    left, right = stage_n.g[10]
+    d.box("poly", left, stage_n.top, right, stage_p.bottom)
+    d.box("poly", stage_n.s[10] - 0.15, y_drive - 0.15, right, y_drive + 0.15)
+    d.via("poly", "m1", stage_n.s[10], y_drive)
+    d.box("m1", stage_n.s[9], y_drive - 0.08, stage_n.s[10], y_drive + 0.08)
+    d.via("m1", "m2", stage_n.s[11], y_drive)
+    d.box("m2", stage_n.s[11] - 0.145, y_drive - 0.1, width, y_drive + 0.1)
+
+    for x in stage_p.s[0::2]:
+        _cmp_wire(d, x, stage_p.top, vdd_bottom + 0.5)
+    for x in (stage_p.s[3], stage_p.s[5]):
+        d.via("m1", "m2", x, stage_p.bottom + 0.5)
+    _cmp_track(d, stage_p.s[3], stage_p.s[5], stage_p.bottom + 0.5)
+    _cmp_gate(d, stage_p, 1, 2, above_p, stage_p.s[1])
+    _cmp_gate(d, stage_p, 3, 6, above_p, stage_p.s[3])
+    _cmp_gate(d, stage_p, 7, 10, above_p, stage_p.s[7])
+    _cmp_drop(d, stage_p.s[1], above_p, y_bus_n)
+    _cmp_drop(d, stage_p.s[3], above_p, y_bus_p)
+    _cmp_drop(d, stage_p.s[7], above_p, y_bus_n)
+
+    # PORTS
+    ports = {
+        "cp": ("m2", 0, y_cp - 0.1, 1.0, y_cp + 0.1),
+        "cn": ("m2", 0, y_cn - 0.1, 1.0, y_cn + 0.1),
+        "ib": ("m2", 0, y_ib - 0.1, 1.0, y_ib + 0.1),
+        "vss": ("m1", 0, 0, 1.0, 0.9),
+        "vdd": ("m1", 0, vdd_bottom, 1.0, vdd_bottom + 1.0),
+        "out": ("m2", width - 1.0, y_drive - 0.1, width, y_drive + 0.1),
+        "load_n": ("m2", load.s[2] - 0.145, y_bus_n - 0.1, stage_p.s[7] + 0.145, y_bus_n + 0.1),
+        "load_p": ("m2", load.s[4] - 0.145, y_bus_p - 0.1, stage_p.s[3] + 0.145, y_bus_p + 0.1),
+    }
+    for net in ("cp", "cn", "ib", "vss", "vdd", "out"):
+        layer, x0, y0, x1, y1 = ports[net]
+        d.label(net, layer, (x0 + x1) / 2, (y0 + y1) / 2)
+    return d, ports
 
 
 # CORE
