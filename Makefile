@@ -1,11 +1,13 @@
 PYTHON ?= python3
+# KLayout's Python, which holds the kit's PCells, with gdstk installed
+LAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIG := signoff/varpwm.toml
 CORNER ?= tt
 BENCH ?= tone
 
-.PHONY: all rtl tables test signoff check bench tone count speed sweep crossed logic flow model agree curves clean
+.PHONY: all rtl layout layout_plot tables test signoff check bench tone count speed sweep crossed logic flow model agree curves clean
 
-all: rtl
+all: rtl layout
 
 # LOGIC
 rtl: build/tcount.vvp
@@ -21,16 +23,25 @@ logic:
 flow:
 	signoff sim $(CONFIG) flow --corner tt
 
+# LAYOUT
+layout: build/gds/pwm_core.gds
+
+build/gds/pwm_core.gds: layout/pwm_core.py
+	$(LAYOUT_PYTHON) layout/pwm_core.py $@
+
+layout_plot: layout
+	$(LAYOUT_PYTHON) layout/plot.py build/gds/pwm_core.gds doc/pwm_core_layout.png
+
 # LOOP MODEL
-model:
+model: layout
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
-agree: rtl
+agree: rtl layout
 	signoff sim $(CONFIG) agree_full --corner $(CORNER)
 
 # DATASHEET CURVES
 # THD+N from the model with the tt coefficients, efficiency from four whole-circuit runs at tt
-curves:
+curves: layout
 	signoff sim $(CONFIG) model --corner tt
 	$(PYTHON) -m varpwm.curves thd_n --coefficients build/signoff/varpwm.sim.model/spec/model/tt/coefficients.json --png doc/thd_n_tt.png
 	signoff sim $(CONFIG) efficiency_curve --corner tt
@@ -44,32 +55,33 @@ tables:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
-	signoff run $(CONFIG)
+# The drawn core first, then the whole design; both run even when the first fails.
+signoff: rtl layout
+	status=0; signoff run signoff/pwm_core.toml || status=1; signoff run $(CONFIG) || status=1; exit $$status
 
 check: test signoff
 
-bench: rtl
+bench: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # MAIN JOB
-tone: rtl
+tone: rtl layout
 	signoff sim $(CONFIG) tone --corner tt
 	$(PYTHON) -m varpwm.plot build/signoff/varpwm.sim.tone/spec/tone/tt/tone.txt doc/tone_tt.png
 
 # TEST COUNT TO ITS END
 # -0.5, 0 and +0.5 of full scale at one corner, side by side
-count: rtl
+count: rtl layout
 	signoff sim $(CONFIG) count_full --corner $(CORNER) --at dcin=-0.5,0,0.5 -j 3
 
 # SIMULATION SPEED
-speed: rtl
+speed: rtl layout
 	signoff sim $(CONFIG) speed --corner tt
 
 # ROBUSTNESS SWEEP
 # Long idle runs at every corner and over the mismatch samples, and long bridge runs. A stopped
 # run fails its signoff call, so the table is written after all three.
-sweep: rtl
+sweep: rtl layout
 	-signoff sim $(CONFIG) sweep_idle --corner tt,ss_hot,ss_cold,ff_cold --out build/sweep/corners
 	-signoff sim $(CONFIG) sweep_idle --corner tt --samples 10 --out build/sweep/samples
 	-signoff sim $(CONFIG) sweep_bridge --corner tt,ss_hot,ff_cold --out build/sweep/bridge

@@ -57,5 +57,5 @@ xdut inp inn ibias clkc en outp outn vdd vss pvdd pvss varpwm
 * is held flat while the sequencer's bias_en is low, because the unbiased first stage then rests
 * at zero difference. Held by EN instead, it went flat while the loop still ran for up to a
 * carrier period after EN fell, and the startup bench stopped there at ff_cold.
-bhint hint 0 v=sin((v(xdut.xcore.xcmp.load_p) - v(xdut.xcore.xcmp.load_n))/2m)*exp(-((v(xdut.xcore.xcmp.load_p) - v(xdut.xcore.xcmp.load_n))/20m)**2)*(1 + tanh((v(xdut.bias_en) - {vdd/2})/20m))/2
+bhint hint 0 v=sin((v(xdut.xcore.load_p) - v(xdut.xcore.load_n))/2m)*exp(-((v(xdut.xcore.load_p) - v(xdut.xcore.load_n))/20m)**2)*(1 + tanh((v(xdut.bias_en) - {vdd/2})/20m))/2
 chint hint 0 100p

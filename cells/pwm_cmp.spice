@@ -1,4 +1,4 @@
-.subckt pwm_cmp cp cn out ib vdd vss
+.subckt pwm_cmp cp cn out ib vdd vss load_p load_n
 
 * BIAS
 xm_bias ib ib vss vss sg13_lv_nmos w=10u l=2u                   ; 10 uA reference, long L so the tail tracks it over input common mode

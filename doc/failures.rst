@@ -2,7 +2,7 @@ Design failures
 ===============
 
 Each entry is a failure met while designing, with its cause and the fix. Figures name the bench
-and corner that showed them, all on the schematic.
+and corner that showed them, on the schematic unless the entry says otherwise.
 
 First integrator and second integrator
 --------------------------------------
@@ -545,3 +545,25 @@ Loop model and test counter
   0.42 um, against the technology's 0.42 um horizontal and 0.48 um vertical pitch, so the router
   saw 387 of 576 cells as unique and took 354 s. The flow now sets its own tracks (flow/tracks.tcl),
   which gave 52 unique cells and 108 s.
+
+Layout of pwm_core
+------------------
+
+These were met while drawing the core, and the figures are from signoff's DRC, LVS and extraction
+of ``layout/pwm_core.py``.
+
+- **NBL.a and NBL.b in the comparator.** One NWell box over both PMOS rows and the well taps failed
+  the buried-layer rules. The kit's deck generates its own nBuLay under any NWell wider than 3 um
+  in both directions, and that layer clashed with the nBuLay that each ntap1 PCell draws. The well
+  is now a 1.62 um band over the PMOS rows with a 1.48 um strip up to each tap, and the taps are
+  3.5 um apart for their buried layer's spacing.
+- **M2.d (Metal2 area at least 0.144 um2) at the supply jogs.** The kit's via stack from Metal1 to
+  Metal3 draws a Metal2 pad of 0.29 um by 0.2 um for each via. The two jogs that take vdd and vss
+  from the array's buses to the comparator's rails now add a 0.4 um by 0.6 um Metal2 patch.
+- **Step hint lost on the extracted core.** Every whole-circuit deck failed its operating point
+  ('singular matrix: check node xdut.xcore.xcmp.load_p') on the first extracted netlist. The hint
+  read the comparator's first-stage outputs as ``xcmp.load_p`` and ``xcmp.load_n``, which are
+  ``xcmp_load_p`` and ``xcmp_load_n`` in the flat extracted netlist, so ngspice made a new floating
+  node for each. pwm_cmp now brings both outputs out as ports, so they are nets of pwm_core
+  (``load_p`` and ``load_n``) under the same names in the schematic and in the extraction, and the
+  layout labels them in the top cell.

@@ -360,8 +360,78 @@ def draw_cmp(library):
 
 
 # CORE
+_CORE_GAP = 4.0
+_CORE_COLUMNS = {"vdd": 0.7, "vss": 1.5, "cn": 2.3, "ib": 3.1}  # Metal3 columns in the gap, from the array
+
+
+def _centre(rectangle, dx=0.0, dy=0.0):
+    _, x0, y0, x1, y1 = rectangle
+    return (x0 + x1) / 2 + dx, (y0 + y1) / 2 + dy
+
+
 def draw_core(library):
-    raise NotImplementedError
+    drawing = Drawing(library, "pwm_core")
+    network, network_ports = draw_sum(library)
+    comparator, comparator_ports = draw_cmp(library)
+
+    # PLACEMENT
+    # The comparator sits right of the array with its cp input level with the array's cp bus, so cp
+    # runs straight across the gap.
+    (_, _), (array_right, array_top) = network.cell.bounding_box()
+    x_cmp = array_right + _CORE_GAP
+    y_cmp = _centre(network_ports["cp"])[1] - _centre(comparator_ports["cp"])[1]
+    drawing.place(network.cell, 0, 0)
+    drawing.place(comparator.cell, x_cmp, y_cmp)
+    column = {net: array_right + offset for net, offset in _CORE_COLUMNS.items()}
+
+    def at_cmp(net):
+        return _centre(comparator_ports[net], x_cmp, y_cmp)
+
+    # COMPARATOR INPUTS
+    y = at_cmp("cp")[1]
+    drawing.box("m2", array_right - 0.5, y - 0.1, x_cmp + 0.5, y + 0.1)
+    drawing.label("cp", "m2", array_right + 0.3, y)
+    y_array = _centre(network_ports["cn"])[1]
+    y = at_cmp("cn")[1]
+    drawing.box("m2", array_right - 0.5, y_array - 0.15, column["cn"], y_array + 0.15)
+    drawing.via("m2", "m3", column["cn"], y_array)
+    drawing.box("m3", column["cn"] - 0.15, y, column["cn"] + 0.15, y_array)
+    drawing.via("m2", "m3", column["cn"], y)
+    drawing.box("m2", column["cn"], y - 0.1, x_cmp + 0.5, y + 0.1)
+    drawing.label("cn", "m2", column["cn"] + 0.8, y)
+
+    # SUPPLIES
+    # Each rail leaves the array's bus on Metal2, runs in its own Metal3 column and lands on the
+    # comparator's Metal1 rail.
+    for net in ("vdd", "vss"):
+        y_array = _centre(network_ports[net])[1]
+        y = at_cmp(net)[1]
+        x = column[net]
+        drawing.box("m2", array_right - 0.5, y_array - 0.15, x + 0.2, y_array + 0.15)
+        drawing.via("m2", "m3", x, y_array)
+        drawing.box("m3", x - 0.2, min(y, y_array), x + 0.2, max(y, y_array))
+        drawing.via("m1", "m3", x, y, rows=2)
+        drawing.box("m2", x - 0.2, y - 0.3, x + 0.2, y + 0.3)  # the stack's own Metal2 is under the minimum area
+        drawing.box("m1", x - 0.3, y - 0.45, x_cmp + 0.5, y + 0.45)
+        drawing.label(net, "m1", (x + x_cmp) / 2, y)
+
+    # BIAS INPUT
+    # ib leaves through the bottom edge of the core.
+    x, y = column["ib"], at_cmp("ib")[1]
+    drawing.box("m2", x - 0.2, y - 0.1, x_cmp + 0.5, y + 0.1)
+    drawing.via("m2", "m3", x, y)
+    drawing.box("m3", x - 0.15, 0, x + 0.15, y)
+    drawing.label("ib", "m3", x, 0.5)
+
+    # OUTPUT AND STEP-HINT NETS
+    # The whole-circuit benches read load_p and load_n, so they are labelled here to keep their names.
+    for net in ("out", "load_p", "load_n"):
+        drawing.label(net, "m2", *at_cmp(net))
+
+    # ARRAY PORTS
+    for net in ("lfp", "lfn", "inp", "inn", "tri", "tref"):
+        drawing.label(net, "m2", *_centre(network_ports[net]))
+    return drawing
 
 
 def main():

@@ -46,9 +46,17 @@ def test_setting_is_read_from_the_deck():
 
 
 def test_table_keeps_every_stop():
-    runs = [{"bench": "idle", "setting": "s", "corner": corner, "sample": "", "end_us": end, "stopped": end < 41,
+    runs = [{"bench": "idle", "setting": "s", "corner": corner, "sample": "", "core": "extracted", "end_us": end, "stopped": end < 41,
              "points_per_us": 1000.0, "iterations_per_us": 3000.0, "cpu_s_per_us": 11.0}
             for corner, end in (("tt", 41.0), ("ff_cold", 8.7))]
     text = sweep.table(runs)
     assert "2 runs, 1 stopped." in text
     assert "stop at 8.70" in text and "end at 41" in text
+
+
+def test_core_is_read_from_the_netlist():
+    extracted = "* The cells of bench idle\n* pwm_core, extracted by Magic\n.subckt pwm_core lfp lfn\n.ends\n"
+    schematic = "* pwm_core\n.include pwm_sum.spice\n* pwm_core\n.subckt pwm_core lfp lfn\n.ends\n"
+    assert sweep.core(extracted) == "extracted"
+    assert sweep.core(schematic) == "schematic"
+    assert sweep.core(".subckt bridge in en\n.ends\n") == "-"

@@ -233,7 +233,7 @@ print c_f
 
 
 def summing(folder):
-    """Weights of the carrier, the input and the loop filter on cp - cn, from small DC steps."""
+    """Weights of the carrier, the input and the loop filter on cp - cn of pwm_core, from small DC steps."""
     body = """
 vsupply vdd 0 {vdd}
 vmid mid 0 {vdd/2}
@@ -243,19 +243,20 @@ vinp inp mid dc 0
 vinn inn mid dc 0
 vlfp lfp mid dc 0
 vlfn lfn mid dc 0
-xsum lfp lfn inp inn tri tref cp cn vdd 0 pwm_sum
+ibias vdd ib 10u
+xcore lfp lfn inp inn tri tref out ib vdd 0 pwm_core
 
 .control
 dc vtri 0 0.01 0.01
-let difference = v(cp) - v(cn)
+let difference = v(xcore.cp) - v(xcore.cn)
 let w_carrier = (difference[1] - difference[0]) / 0.01
 print w_carrier
 dc vinp 0 0.01 0.01
-let difference = v(cp) - v(cn)
+let difference = v(xcore.cp) - v(xcore.cn)
 let w_input = (difference[1] - difference[0]) / 0.01
 print w_input
 dc vlfp 0 0.01 0.01
-let difference = v(cp) - v(cn)
+let difference = v(xcore.cp) - v(xcore.cn)
 let w_filter = (difference[1] - difference[0]) / 0.01
 print w_filter
 .endc
@@ -302,7 +303,7 @@ print amplitude_v offset_v
 
 
 def comparator(folder):
-    """Delay table of pwm_cmp, driven through pwm_sum, at three slopes and three common modes."""
+    """Delay table of pwm_core from cp - cn to its output, at three slopes and three common modes."""
     lines = []
     for slope in SLOPES:
         for shift in SHIFTS:
@@ -310,7 +311,7 @@ def comparator(folder):
 alterparam shift = {shift}
 reset
 tran 0.1n 1.15u 0 0.5n
-let difference = v(cp) - v(cn)
+let difference = v(xcore.cp) - v(xcore.cn)
 let output = v(out) - v(vdd) / 2
 meas tran cross_up when difference=0 rise=1
 meas tran out_up when output=0 rise=1
@@ -334,11 +335,10 @@ rinp mid_source inp 100
 rinn mid_source inn 100
 rlfp mid_source lfp 100
 rlfn mid_source lfn 100
-xsum lfp lfn inp inn tri tref cp cn vdd 0 pwm_sum
-xdut cp cn out ib vdd 0 pwm_cmp
+xcore lfp lfn inp inn tri tref out ib vdd 0 pwm_core
 xload_n stage out 0 0 sg13_lv_nmos w=1u l=0.13u
 xload_p stage out vdd vdd sg13_lv_pmos w=2u l=0.13u
-.save v(cp) v(cn) v(out) v(vdd)
+.save v(xcore.cp) v(xcore.cn) v(out) v(vdd)
 
 .control
 """ + "\n".join(lines) + "\n.endc\n"

@@ -1,7 +1,4 @@
-pwm_cmp delay against input slope and common mode, driven through the summing network
-
-.include cells/pwm_sum.spice
-.include cells/pwm_cmp.spice
+pwm_core delay against carrier slope and common mode, first driver stage as load
 
 .param slope=1.0 shift=0
 .param ramp={0.06/0.9} edge={0.12/(slope*0.3e6)}
@@ -22,14 +19,13 @@ rinp mid_source inp 100
 rinn mid_source inn 100
 rlfp mid_source lfp 100
 rlfn mid_source lfn 100
-xsum lfp lfn inp inn tri tref cp cn vdd 0 pwm_sum
 
 * DEVICE AND LOAD
-xdut cp cn out ib vdd 0 pwm_cmp
+xdut lfp lfn inp inn tri tref out ib vdd 0 pwm_core
 xload_n stage out 0 0 sg13_lv_nmos w=1u l=0.13u
 xload_p stage out vdd vdd sg13_lv_pmos w=2u l=0.13u
 
-.save v(cp) v(cn) v(out) v(vdd)
+.save v(xdut.cp) v(xdut.cn) v(out) v(vdd)
 
 .control
 let rise = vector(6)
@@ -41,7 +37,7 @@ foreach s 1.0 1.3
     alterparam shift = $m
     reset
     tran 0.05n 2u 0 0.1n
-    let difference = v(cp) - v(cn)
+    let difference = v(xdut.cp) - v(xdut.cn)
     let output = v(out) - v(vdd) / 2
     meas tran cross_up when difference=0 rise=1
     meas tran out_up when output=0 rise=1

@@ -30,7 +30,7 @@ next rising CLKC edge and only then removes the bias.
 | int1 | cells/int1.spice | two-stage Miller OTA with continuous-time CMFB, Rin = 40 kohm, Rf = 80 kohm, C1 = 30 pF, clamps, reset switches |
 | int2 | cells/int2.spice | same topology, R2 = 400 kohm, C2 = 16 pF with Rz = 320 kohm, clamps, reset switches |
 | carrier | cells/carrier.spice | VDD/R_T charge current into a cap_cmim integrator, mid-level servo with its filter bypassed in hold, tref buffer |
-| pwm_core | cells/pwm_core.spice | pwm_sum (20 rppd units a side) and pwm_cmp (two-stage comparator) |
+| pwm_core | cells/pwm_core.spice, layout/pwm_core.py | pwm_sum (20 rppd units a side) and pwm_cmp (two-stage comparator), drawn and extracted |
 | bridge | cells/bridge.spice | one leg cell used twice: non-overlap logic on VDD, drivers with resistor-set turn-on for about 1 ns edges, switches, catch devices with interlocked gates; 3 nF damped decoupling |
 | sequencer | cells/sequencer.spice | three-bit CLKC counter, run flip-flop, clock gate; run, hold and bias_en |
 | bias | cells/bias.spice | IBIAS mirror bank, EN gating |
@@ -65,9 +65,9 @@ coefficients from them:
 | time constants, OTA gain and bandwidth of int1 and int2 | .ac of each integrator in its network, fitted from 20 Hz to 2 MHz to a one-pole OTA |
 | C2 | .ac of the kit's cap_cmim of its size |
 | clamp levels | operating point driven 0.2 V past full scale |
-| summing weights | DC steps on pwm_sum |
+| summing weights | DC steps on pwm_core |
 | carrier amplitude and mid-level | 16 us transient of the carrier with pwm_core as load |
-| comparator delay table | rising and falling delay at 0.3, 0.45 and 0.6 mV/ns and three common modes |
+| comparator delay table | rising and falling delay of pwm_core at 0.3, 0.45 and 0.6 mV/ns and three common modes |
 | dead time, switch resistance, edge time | 4 us transient of the bridge at 25 mA |
 | input noise density | .noise of int1 with its network |
 
@@ -107,8 +107,38 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 | C2 of int2 wired to the summing nodes, so Rz is bypassed | int2_zero_bypassed.patch | loop_pm |
 | int1 input pair at minimum length | int1_short_pair.patch | noise |
 | window closed after 63 carrier periods | window_63.patch | logic_bench |
+| one pull-up unit of the cn side left out of the summing array | missing_sum_unit.patch | lvs of pwm_core |
 
-The layout fault (one summing resistor unit left out) waits for the drawn pwm_core.
+The layout fault is judged by `signoff/pwm_core.toml`, which rebuilds the GDS in its copy
+(`make -B layout`), and the other three by `signoff/varpwm.toml`.
+
+## Layout
+
+pwm_core is drawn by `layout/pwm_core.py` (`make layout`). KLayout's Python generates each of the
+kit's SG13_dev PCells on its own, gdstk places and wires them, and the script writes
+build/gds/pwm_core.gds. `signoff/pwm_core.toml` judges the drawn core: the kit's KLayout DRC deck,
+Magic extraction and a netgen match against cells/pwm_core.spice, and the comparator delay of the
+extracted netlist (capacitance only) at the four locked corners. Every bench of
+`signoff/varpwm.toml` simulates that extracted netlist in place of the schematic, so
+edge_delay_spread and every whole-circuit row are judged on the extracted core.
+
+- The summing array holds the 40 rppd units (200 kohm each) in two rows of 22 slots, with a dummy
+  unit at each end of each row. The cp and cn units alternate along each row, and every group sits
+  beside its partner (carrier beside tref, inp beside inn, lfp beside lfn, pull-up beside pull-up).
+  Both rows face one channel of ten Metal2 buses, one a net, with the substrate taps under the vss
+  bus.
+- The comparator's input pair is one four-finger device with fingers cn, cp, cp, cn around a shared
+  tail and a dummy on each side. The loads are mirrored about the pair's centre, the two current
+  mirrors are interleaved, and the bias device shares the tail's four-finger bank.
+- The comparator sits right of the array with cp straight across the gap. vdd, vss, cn and ib use
+  Metal3 columns in the gap.
+- The first-stage outputs (load_p, load_n) are ports of pwm_cmp and so nets of pwm_core, and they
+  are labelled in the top cell, because the whole-circuit benches' step hint reads them. Every
+  port is labelled on metal in the top cell.
+
+`make layout_plot` draws doc/pwm_core_layout.png from the GDS.
+
+![pwm_core layout](doc/pwm_core_layout.png)
 
 ## Whole-circuit simulation
 
