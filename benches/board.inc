@@ -59,3 +59,10 @@ xdut inp inn ibias clkc en outp outn vdd vss pvdd pvss varpwm
 * carrier period after EN fell, and the startup bench stopped there at ff_cold.
 bhint hint 0 v=sin((v(xdut.xcore.load_p) - v(xdut.xcore.load_n))/2m)*exp(-((v(xdut.xcore.load_p) - v(xdut.xcore.load_n))/20m)**2)*(1 + tanh((v(xdut.bias_en) - {vdd/2})/20m))/2
 chint hint 0 100p
+
+* The sine's third derivative vanishes at its peaks, so the truncation error lets the step grow
+* there. A cosine on its own node fills those gaps. Without it the idle deck of mismatch sample 2
+* on the extracted core stopped at 30.754 us, where the comparator output left its rail with the
+* sine at its peak.
+bhint_cos hint_cos 0 v=cos((v(xdut.xcore.load_p) - v(xdut.xcore.load_n))/2m)*exp(-((v(xdut.xcore.load_p) - v(xdut.xcore.load_n))/20m)**2)*(1 + tanh((v(xdut.bias_en) - {vdd/2})/20m))/2
+chint_cos hint_cos 0 100p

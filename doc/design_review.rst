@@ -208,7 +208,8 @@ in ``signoff/pending``.
      - serious
      - A hint centred on zero comparator input misplaces the short steps by the comparator's
        offset, and on the extracted core the comparator's inner nets are renamed.
-     - The hint reads the first-stage outputs of pwm_cmp (``load_p`` and ``load_n``). The layout
-       must label these nets.
-     - Robustness sweep over the ten mismatch samples. The run on the extracted core waits for the
-       drawn pwm_core.
+     - The hint reads the first-stage outputs of pwm_cmp (``load_p`` and ``load_n``), which are
+       ports of pwm_cmp and so nets of pwm_core with the same names in the schematic and in the
+       extracted netlist. The layout labels both in its top cell.
+     - Robustness sweep over the ten mismatch samples and at every corner, on the extracted core
+       (``doc/sweep.rst``).

@@ -49,7 +49,8 @@ def test_stop_that_ngspice_writes_to_stderr_fails_the_run():
 
 
 def test_landed_settings_put_back_the_probes_without_the_hint():
-    text = speed.landed(".option klu\nbhint hint 0 v=tanh(v(a))\n+ *2\nchint hint 0 100p\nxdut a b varpwm\n")
+    text = speed.landed(".option klu\nbhint hint 0 v=tanh(v(a))\n+ *2\nchint hint 0 100p\n"
+                        "bhint_cos hint_cos 0 v=cos(v(a))\nchint_cos hint_cos 0 100p\nxdut a b varpwm\n")
     assert "hint" not in text and "xdut a b varpwm" in text
     assert "abridge_guard" in text and ".option xtrtol=1" in text
     assert "klu" not in text

@@ -43,6 +43,7 @@ def test_setting_is_read_from_the_deck():
             "bhint hint 0 v=tanh(v(a))\nchint hint 0 100p\n")
     assert sweep.setting(deck) == "method=gear reltol=1e-4 xtrtol=7, step hint"
     assert sweep.setting(".option method=gear\nabridge_guard [a] [b] m\n") == "method=gear, edge probes"
+    assert sweep.setting(deck + "bhint_cos hint_cos 0 v=cos(v(a))\n") == "method=gear reltol=1e-4 xtrtol=7, step hint, cosine hint"
 
 
 def test_table_keeps_every_stop():

@@ -20,7 +20,7 @@ PROBES = """abridge_guard [xdut.cmp outp outn] [guard_cmp guard_outp guard_outn]
 
 
 def landed(text):
-    text = re.sub(r"(?im)^[bc]hint\s.*\n(\+.*\n)*", "", text)
+    text = re.sub(r"(?im)^[bc]hint\w*\s.*\n(\+.*\n)*", "", text)
     text = re.sub(r"(?im)^\.options?\s+klu\s*\n", "", text)
     return text + "\n" + PROBES + "\n.option xtrtol=1\n"
 

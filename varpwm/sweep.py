@@ -32,8 +32,9 @@ def setting(deck):
     """The solver setting that a deck runs with, read from the deck itself."""
     options = " ".join(re.findall(r"(?im)^\.options?\s+(.*)$", deck))
     options = re.sub(r"\bseed=\S+\s*", "", options).strip()
-    aids = [name for name, pattern in (("step hint", r"(?im)^bhint\s"), ("edge probes", r"(?im)^abridge_guard\s"))
-            if re.search(pattern, deck)]
+    marks = (("step hint", r"(?im)^bhint\s"), ("cosine hint", r"(?im)^bhint_cos\s"),
+             ("edge probes", r"(?im)^abridge_guard\s"))
+    aids = [name for name, pattern in marks if re.search(pattern, deck)]
     return ", ".join([options or "defaults", *aids])
 
 
