@@ -567,3 +567,23 @@ of ``layout/pwm_core.py``.
   node for each. pwm_cmp now brings both outputs out as ports, so they are nets of pwm_core
   (``load_p`` and ``load_n``) under the same names in the schematic and in the extraction, and the
   layout labels them in the top cell.
+- **Idle run of mismatch sample 2 stopped on the extracted core.** The robustness sweep on commit
+  d6b769c (extracted core, sine hint alone, 41 us idle runs) ran 13 of 14 runs to their end and
+  stopped sample 2 at 30.754 us ('timestep too small', trouble with node vdd_bond), and the CI
+  idle deck of that sample stopped at the same time. Its steps were 0.15 ns to 0.25 ns, set by the
+  hint, and the comparator output was leaving its rail at 0.74 V/ns when Newton diverged. The
+  first-stage difference was -4.1 mV there, inside the hint's window, but at the sine's peak
+  (-3.14 mV), where the sine's third derivative and so its truncation error vanish. The other
+  samples and corners ran at 5,180 to 5,600 iterations a microsecond, as on the schematic. Each
+  attempt below is one 41 us run of sample 2 and one of sample 9 from the same netlists, with the
+  cost of sample 9 against 224,658 iterations and 70,071 points unchanged.
+
+  ============================================================ ======================== ==============
+  Attempt                                                      Sample 2                 Sample 9
+  ============================================================ ======================== ==============
+  cosine of the same argument and window on a second node      end at 41 us             +3.3 % iter.
+  second sine of x/0.5 mV in a 6 mV window                     end at 41 us             +30 % iter.
+  sine of the comparator output, 0.1 V scale, 0.4 V window      stop at 1.0 us (EN edge) +5.8 % iter.
+  ============================================================ ======================== ==============
+
+  The cosine node is taken, and the sweep was run again on it (``doc/sweep.rst``).

@@ -152,9 +152,14 @@ iterate, so a run that takes one large step across the start of a comparator edg
 node with 100 pF on it that follows the difference x of the comparator's first-stage outputs as
 sin(x/2 mV) exp(-(x/20 mV)^2), held flat while the sequencer's bias_en is low. It loads nothing,
 and within about 30 mV of every real crossing of the first stage, whatever the comparator's
-offset, its truncation error keeps the steps short. It replaces the digital edge probes of the
-earlier benches, which cut trtol to 1. Held by EN instead of bias_en, it went flat while the loop
-still ran after EN fell, and the startup deck stopped there at ff_cold.
+offset, its truncation error keeps the steps short. A second node follows the cosine of the same
+argument in the same window, because the sine's truncation error vanishes at its peaks. On the
+extracted core a mismatch sample stopped where the comparator output left its rail with the sine
+at its peak, and with the cosine beside it the same run ended (doc/failures.rst, layout of
+pwm_core). The hint replaces the digital edge probes of the earlier benches, which cut trtol to 1.
+Held by EN instead of bias_en, it went flat while the loop still ran after EN fell, and the
+startup deck stopped there at ff_cold. The first-stage outputs are nets of pwm_core (load_p,
+load_n), so the hint reads the same names in the schematic and in the extracted netlist.
 
 The robustness sweep (`make sweep`, table in doc/sweep.rst) runs the idle deck for 41 us at every
 corner and over the ten mismatch samples at tt, and the bridge bench for 100 us at three corners.
@@ -262,7 +267,10 @@ at the corners and holds each figure to its limit. Its last line is the verdict,
 SIGNOFF PASS is signed off. The benches also need ngspice 45 with OSDI and d_cosim, Icarus
 Verilog (counter benches and d_cosim), Verilator 5 (the loop model), Yosys with read_slang and
 OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME` (the counter's flow), the IHP SG13G2 kit
-under `$PDK_ROOT`, and Python 3.11 with numpy, scipy and pytest (matplotlib for the plots).
+under `$PDK_ROOT`, and Python 3.11 with numpy, scipy and pytest (matplotlib for the plots). The
+layout script runs in KLayout's own Python (`$PYTHON_EXE`, which holds the klayout module and the
+kit's PCells) with gdstk installed there, and signoff checks the layout with KLayout, Magic and
+netgen.
 
 ## Use
 
@@ -271,9 +279,13 @@ doc/tone_tt.png:
 
     make tone
 
-The tests, then the whole sign-off run (the CI's test command):
+The tests, then the whole sign-off run of the drawn core and of the design (the CI's test
+command):
 
     make check
+
+`make layout` writes build/gds/pwm_core.gds, and `make layout_plot` draws it into
+doc/pwm_core_layout.png.
 
 `make model CORNER=ss_hot` runs the block benches and the model at one corner, `make agree` the
 agreement bench with its whole 79 us transistor run, `make count CORNER=tt` the count bench to
