@@ -129,6 +129,38 @@ count and agree benches would add about 6 and 2 CPU hours of whole-circuit trans
 25 s of CPU a simulated microsecond. The crossed corners of the block benches are in the
 crossed-corner note.
 
+Layout of pwm_core
+~~~~~~~~~~~~~~~~~~
+
+The summing network and the comparator are drawn by ``layout/pwm_core.py`` from the kit's PCells.
+The 40 rppd units sit in two rows of 22 slots with a dummy at each end, the cp and cn units
+alternating and every group beside its partner, around one channel of Metal2 buses. The
+comparator's input pair is common-centroid (fingers cn, cp, cp, cn) with a dummy on each side.
+These figures come from ``signoff run signoff/pwm_core.toml`` in the run of ``.ci/run`` on commit
+af58673, and the delays from the extracted netlist (capacitance only).
+
+=============================== ================== ========= ========= ========= =========
+Figure                          Limit              tt        ss_hot    ss_cold   ff_cold
+=============================== ================== ========= ========= ========= =========
+Area                                               185.2 um x 88.0 um (16,303 um2)
+DRC, kit's KLayout deck         no violation       none
+LVS, Magic and netgen           match              56 devices and 10 ports match
+Wiring capacitance                                 1,518 fF
+Comparator delay, extracted     at most 5 ns       3.81      3.67      4.16      4.05
+Comparator delay, schematic     at most 5 ns       4.08      4.20      4.64      4.34
+=============================== ================== ========= ========= ========= =========
+
+The schematic delays are from the CI run on commit 2ba66f9, when the schematic gave the input pair
+and the output pull-down one finger each. With the layout's two fingers each, as the schematic now
+has them, the schematic gives 4.115 ns at tt (``signoff sim signoff/varpwm.toml pwm_core --corner
+tt --schematic`` on af58673 with that change). The extracted core is faster by 0.3 ns to 0.5 ns.
+With the kit's default junction areas put back on the extracted devices it gives 3.905 ns at tt
+(the CI run's deck run again by hand), so the diffusion that the layout shares between fingers
+accounts for about 0.1 ns of the difference, and the rest was not traced. The planted layout fault
+(one pull-up unit of the cn side left out of the array) is caught by LVS in the same run.
+
+.. image:: pwm_core_layout.png
+
 From the model
 ~~~~~~~~~~~~~~
 

@@ -560,6 +560,12 @@ of ``layout/pwm_core.py``.
 - **M2.d (Metal2 area at least 0.144 um2) at the supply jogs.** The kit's via stack from Metal1 to
   Metal3 draws a Metal2 pad of 0.29 um by 0.2 um for each via. The two jogs that take vdd and vss
   from the array's buses to the comparator's rails now add a 0.4 um by 0.6 um Metal2 patch.
+- **Schematic fingers unlike the layout.** The schematic gave the input pair (8 um) and the
+  output pull-down (2 um) one finger each, while the layout draws them as two fingers, because the
+  pair is common-centroid (cn, cp, cp, cn) and the pull-down sits in the row of 1 um units. LVS
+  matched, because netgen merges parallel fingers, but the schematic then modelled other finger
+  widths than the extracted core. Both now carry ng=2, which moves the schematic's delay at tt from
+  3.00 ns to 2.84 ns (rising) and from 4.04 ns to 4.07 ns (falling), and LVS still matches.
 - **Step hint lost on the extracted core.** Every whole-circuit deck failed its operating point
   ('singular matrix: check node xdut.xcore.xcmp.load_p') on the first extracted netlist. The hint
   read the comparator's first-stage outputs as ``xcmp.load_p`` and ``xcmp.load_n``, which are
@@ -586,4 +592,6 @@ of ``layout/pwm_core.py``.
   sine of the comparator output, 0.1 V scale, 0.4 V window      stop at 1.0 us (EN edge) +5.8 % iter.
   ============================================================ ======================== ==============
 
-  The cosine node is taken, and the sweep was run again on it (``doc/sweep.rst``).
+  The cosine node is taken. The sweep on commit 84a2e32 with it ran all 14 idle runs (four
+  corners and the ten samples, extracted core) to their end at 5,350 to 5,780 iterations a
+  microsecond (``doc/sweep.rst``).

@@ -162,12 +162,19 @@ startup deck stopped there at ff_cold. The first-stage outputs are nets of pwm_c
 load_n), so the hint reads the same names in the schematic and in the extracted netlist.
 
 The robustness sweep (`make sweep`, table in doc/sweep.rst) runs the idle deck for 41 us at every
-corner and over the ten mismatch samples at tt, and the bridge bench for 100 us at three corners.
-On commit 29d9be0 (the bridge runs on 0a6029e, with the same bridge deck and cells; the recipe's
-three runs started by hand with more parallel jobs) all 17 runs ran to their end, the idle runs
-at 5,100 to 5,560 Newton iterations, 1,560 to 1,740 timepoints and 15.7 s to 25.0 s of CPU
-(loaded machine) a simulated microsecond, where the sweep on commit 50536d8, before KLU, took
-29 s to 40 s at the same iterations. A looser chgtol (1e-12) cut the iterations by about a quarter
+corner and over the ten mismatch samples at tt, and the bridge bench for 100 us at three corners,
+and each idle run records whether pwm_core was extracted or schematic. On commit 84a2e32 (the
+bridge runs on d6b769c, with the same bridge deck and cells; the recipe's three runs started by
+hand side by side) all 17 runs ran to their end, every idle run on the extracted core, at 5,350 to
+5,780 Newton iterations and 1,640 to 1,810 timepoints a simulated microsecond. The same sweep on
+d6b769c, before the cosine hint, stopped mismatch sample 2 at 30.75 us (doc/failures.rst, layout
+of pwm_core). On the schematic, on commit 29d9be0, the idle runs took 5,100 to 5,560 iterations
+and 1,560 to 1,740 timepoints a microsecond, and the sweep on commit 50536d8, before KLU, took
+29 s to 40 s of CPU a microsecond at the same iterations. In a side-by-side pair of 16 us idle
+runs at tt on commit d6b769c, the extracted core took the same timepoints and iterations as the
+schematic (24,224 and 77,759 against 24,170 and 77,223) and 19 % more device-load time (201 s
+against 170 s), because Magic extracts every finger as its own device (297 MOS and 92 rppd against
+270 and 88) and adds 441 wiring capacitors. A looser chgtol (1e-12) cut the iterations by about a quarter
 but stopped the startup and bridge benches within 1 ns source edges, so it was not taken. Every
 stop of the earlier settings is kept in doc/failures.rst (step hint and solver settings). `make
 speed` on commit bf50a4d (the circuit and decks of 2ba66f9, three runs on an otherwise idle
