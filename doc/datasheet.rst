@@ -56,9 +56,10 @@ TWORD       out       0 to VDD                                     serial test w
 Figures
 -------
 
-Every figure below comes from the schematic with the kit's corner models, from ``signoff run
-signoff/varpwm.toml`` in a run of ``.ci/run`` on commit 2ba66f9. No figure comes from an extracted
-layout yet. The edge-delay spread is taken on the schematic of pwm_core, which is not drawn yet.
+Every figure below comes from ``signoff run signoff/varpwm.toml`` in a run of ``.ci/run`` on
+commit af58673. pwm_core is simulated from its extracted layout (capacitance only) in every bench,
+so the comparator delay and the edge-delay spread are figures of the extracted core, and every
+other block is simulated from its schematic with the kit's corner models.
 
 =============================== ================== ========= ========= ========= =========
 Figure                          Limit              tt        ss_hot    ss_cold   ff_cold
@@ -68,37 +69,39 @@ int1 phase margin, dm / cm      55 / 45 deg        89 / 71   91 / 73   100 / 78 
 int2 phase margin, dm / cm      55 / 45 deg        82 / 79   85 / 80   86 / 84   79 / 77
 Carrier start-up                at most 20 us      9         9         9         9
 Carrier servo overshoot         at most 25 %       9.9       9.9       10.0      10.2
-Comparator delay                at most 5 ns       4.08      4.20      4.64      4.34
+Comparator delay                at most 5 ns       3.81      3.67      4.16      4.05
 Bridge dead time (25 mA)        at most 3 ns       1.55      1.94      1.91      1.36
 Bridge edge, 10 % to 90 %       0.5 ns to 2 ns     0.59-0.92 0.65-1.33 0.62-1.35 0.56-0.86
 Bridge supply bounce            at most 0.1 V      0.046     0.031     0.029     0.070
 Bridge device stress            at most 1.65 V     1.31      1.27      1.33      1.41
 Release after EN                8 CLKC periods     8         8         8         8
-Edge-delay spread               at most 2 ns       0.20      0.14      0.16      0.28
+Edge-delay spread               at most 2 ns       0.19      0.14      0.14      0.27
 Device stress, +-90 % input     at most 1.65 V     1.39      1.42      1.47      1.47
 Supply bounce, +-90 % input     at most 0.1 V      0.063     0.052     0.050     0.084
 VDD bounce, +-90 % input        at most 10 mV      0.84      0.55      0.59      1.26
 Efficiency at 10 mW             at least 78 %      87.5      87.1      88.0      86.0
-VDD bounce at 10 mW             at most 10 mV      0.84      0.55      0.58      1.26
+VDD bounce at 10 mW             at most 10 mV      0.84      0.55      0.59      1.26
 Idle supply current             at most 1.2 mA     0.811
-Output offset, ten samples      at most 5 mV       0.05-1.35
-Pop, ten samples                at most 20 mV      6.2-30.1
+Output offset, ten samples      at most 5 mV       0.02-1.52
+Pop, ten samples                at most 20 mV      5.4-34.3
 Start-up to 1 %                 at most 50 us      16.5      12.5      13.5      16.5
 Overload recovery to 1 %        at most 20 us      15.5      18.5      18.5      13.5
-Pop at EN low and high again    at most 20 mV      0.8 / 3.5 1.1 / 5.5 1.1 / 5.1 2.9 / 3.6
+Pop at EN low and high again    at most 20 mV      0.8 / 3.4 1.1 / 5.4 1.1 / 5.0 2.9 / 3.5
 Supply bounce after overload    at most 0.1 V      0.076     0.060     0.061     0.095
-Device stress after overload    at most 1.65 V     1.44      1.47      1.51      1.54
+Device stress after overload    at most 1.65 V     1.44      1.47      1.51      1.51
 =============================== ================== ========= ========= ========= =========
 
 The carrier start-up includes the eight periods of hold. Idle, efficiency and every step of the
 delay bench are measured from 25 us after EN or later, the tone from 40 us after EN. The pop, the
-largest ten-period mean of the output after EN with zero input, misses its limit in three of the
+largest ten-period mean of the output after EN with zero input, misses its limit in two of the
 ten mismatch samples. After release the loop filter has to take up the offsets of the comparator
-and the carrier, and the loop overshoots while it does. Without mismatch the pop is 5.0 mV.
+and the carrier, and the loop overshoots while it does. The extracted netlist holds more devices
+than the schematic, so the same seeds draw other mismatch values, and on the schematic (CI run on
+commit 2ba66f9) the pop was 6.2 mV to 30.1 mV over the samples and 5.0 mV without mismatch.
 Overload recovery after 1.5 x full scale is 13.5 us to 18.5 us. int2's clamps sit across C2 alone,
 so C2 does not wind up during the overload, and what remains is a slow closed-loop tail of about
 6.5 us. The catch switches hold the legs through the dead time at the receiver's overload current,
-so the largest voltage across a bridge device after the overload is 1.54 V (ff_cold), where it was
+so the largest voltage across a bridge device after the overload is 1.51 V (ss_cold), where it was
 1.67 V at ss_cold with smaller catches; their larger share raised the supply bounce after the
 overload at ff_cold from 0.079 V to 0.095 V, within its 0.1 V.
 
@@ -116,11 +119,11 @@ Efficiency (%)               56.5    77.3    88.3    90.9
 .. image:: efficiency_tt.png
 
 A 10 kHz tone at -1 dBFS through the whole circuit at tt (tone bench, which ``make tone`` runs,
-in the CI run on commit 2ba66f9, schematic, 141 us) gives -51.8 dB of THD in its tone period from
+in the CI run on commit af58673, extracted pwm_core, 141 us) gives -51.8 dB of THD in its tone period from
 40 us after EN, against the tone_thd row's -50 dB, on a 0.80 V fundamental. Before it measures,
 the bench checks that the fundamental's amplitude agrees between the two half periods within
-0.03 %. The plot is from the CI run on commit 50536d8, before the catch change, which gave
--51.8 dB too, with the third harmonic (2.6 mV) and the second (1.6 mV) the largest.
+0.03 %. The plot is from the CI run on commit 50536d8, on the schematic before the catch change,
+which gave -51.8 dB too, with the third harmonic (2.6 mV) and the second (1.6 mV) the largest.
 
 .. image:: tone_tt.png
 
@@ -165,17 +168,18 @@ From the model
 ~~~~~~~~~~~~~~
 
 These figures come from the real-number model of the loop, whose coefficients the ``model`` bench
-measures at each corner with block benches on the schematic (``signoff run`` in the run of
-``.ci/run`` on commit 2ba66f9, which gave the figures of commit 50536d8 to the digits given).
+measures at each corner with block benches (``signoff run`` in the run of ``.ci/run`` on commit
+af58673). The summing weights and the comparator's delay table come from the extracted pwm_core,
+every other coefficient from the schematic.
 THD+N is taken at 1 kHz and -3 dBFS from 20 Hz to 20 kHz, with the input noise of int1's .noise
 run as seeded samples.
 
 =============================== ================== ========= ========= ========= =========
 Figure                          Limit              tt        ss_hot    ss_cold   ff_cold
 =============================== ================== ========= ========= ========= =========
-THD+N                           at most -70 dB     -87.1     -84.8     -86.4     -88.8
+THD+N                           at most -70 dB     -87.2     -84.8     -86.4     -88.8
 Loop phase margin               at least 45 deg    69.7      70.9      71.9      67.5
-Unity-gain frequency            kHz                104.9     103.6     102.5     106.2
+Unity-gain frequency            kHz                105.1     103.7     102.6     106.4
 =============================== ================== ========= ========= ========= =========
 
 The model clamps int2's output with C2 taking the rest, as the circuit's clamps across C2 alone
@@ -208,7 +212,7 @@ The limit is 0.3 dB. ss_cold and ff_cold were not run.
 Test counter
 ~~~~~~~~~~~~
 
-From the CI run on commit 2ba66f9. The logic bench and the reset test run the RTL in Icarus,
+From the CI run on commit af58673. The logic bench and the reset test run the RTL in Icarus,
 and the flow takes the counter through the kit's stock OpenROAD flow and times the routed design
 with the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries, each with a 5 % derate.
 

@@ -186,26 +186,34 @@ first landed.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/varpwm.toml` in a run of `.ci/run` on a clean
-clone of commit 2ba66f9, with a read-only copy of the shared folder beside it and an empty HOME
-(85 minutes of wall time and 508 CPU minutes on eight cores, with nothing else running; SIGNOFF
-OPEN with 43 of 47 spec items passed and all three planted faults caught). The commits after it
-change documents, README and datasheet figures, `signoff/pending`, a comment in varpwm/speed.py
-and one test, and no device, bench deck or bench script that signoff runs. The transistor
-figures are on the schematic with the kit's corner models. THD+N, the loop phase margin and the unity-gain frequency come from
-the model, with coefficients from block benches on the schematic at each corner. The counter's
-figures come from its RTL and its routed layout. None comes from an extracted analog layout.
+Every figure below comes from a run of `.ci/run` on a clean clone of commit af58673, with a
+read-only copy of the shared folder beside it and an empty HOME (75 minutes of wall time and about
+415 CPU minutes on eight cores). `signoff run signoff/pwm_core.toml` gave SIGNOFF PASS with its
+planted fault caught, and `signoff run signoff/varpwm.toml` gave SIGNOFF OPEN with 43 of 47 spec
+items passed and all three of its planted faults caught. The commit after it gives the schematic
+of pwm_cmp the layout's two fingers on the input pair and the output pull-down, which no CI run
+simulates, because every bench takes pwm_core from its extracted layout (LVS still matches, in a
+run of `signoff run signoff/pwm_core.toml` on that commit), and changes documents and
+`signoff/pending`.
+
+pwm_core is simulated from its extracted layout (capacitance only) in every bench of both
+configurations, and every other block from its schematic with the kit's corner models. signoff
+prints the whole-circuit rows as met on the schematic because those runs mix the two, and its
+notes list every block but pwm_core as simulated from the SPICE netlist. THD+N, the loop phase
+margin and the unity-gain frequency come from the model, with coefficients from block benches at
+each corner (the summing weights and the comparator's delay table from the extracted core). The
+counter's figures come from its RTL and its routed layout.
 
 | Row | Bench | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
 | noise (uVrms) | noise | at most 12 | 9.34 | 10.79 | 9.00 | 8.14 |
 | int1_dm_pm (deg) | int1_loop | at least 55 | 89.0 | 90.9 | 99.6 | 85.1 |
 | int1_cm_pm (deg) | int1_loop | at least 45 | 71.3 | 73.2 | 77.8 | 68.4 |
-| int2_dm_pm (deg) | int2_loop | at least 55 | 82.1 | 84.9 | 85.8 | 78.5 |
+| int2_dm_pm (deg) | int2_loop | at least 55 | 82.4 | 85.1 | 86.1 | 78.8 |
 | int2_cm_pm (deg) | int2_loop | at least 45 | 78.6 | 79.8 | 83.9 | 76.6 |
 | carrier_overshoot (%) | carrier | at most 25 | 9.9 | 9.9 | 10.0 | 10.2 |
 | carrier_startup (us) | carrier | at most 20 | 9 | 9 | 9 | 9 |
-| comparator_delay (ns, project) | pwm_cmp | at most 5 | 4.08 | 4.20 | 4.64 | 4.34 |
+| comparator_delay (ns, project), extracted | pwm_core | at most 5 | 3.81 | 3.67 | 4.16 | 4.05 |
 | dead_time (ns, project) | bridge | at most 3 | 1.55 | 1.94 | 1.91 | 1.36 |
 | supply_bounce_bridge (V, project) | bridge | at most 0.1 | 0.046 | 0.031 | 0.029 | 0.070 |
 | device_stress_bridge (V, project) | bridge | at most 1.65 | 1.31 | 1.27 | 1.33 | 1.41 |
@@ -213,59 +221,58 @@ figures come from its RTL and its routed layout. None comes from an extracted an
 | edge_time_min (ns, project) | bridge | at least 0.5 | 0.59 | 0.65 | 0.62 | 0.56 |
 | sequencer_release (periods, project) | sequencer | exactly 8 | 8 | 8 | 8 | 8 |
 | sequencer_stop (ns, project) | sequencer | at most 1000 | 900.6 | 900.9 | 900.8 | 900.4 |
-| edge_delay_spread (ns) | delay | at most 2 (stretch 0.5) | 0.20 | 0.14 | 0.16 | 0.28 |
+| edge_delay_spread (ns), extracted core | delay | at most 2 (stretch 0.5) | 0.19 | 0.14 | 0.14 | 0.27 |
 | device_stress_delay (V, project) | delay | at most 1.65 | 1.39 | 1.42 | 1.47 | 1.47 |
 | supply_bounce_delay (V, project) | delay | at most 0.1 | 0.063 | 0.052 | 0.050 | 0.084 |
 | vdd_bounce_delay (mV, project) | delay | at most 10 | 0.84 | 0.55 | 0.59 | 1.26 |
 | efficiency (%) | efficiency | at least 78 | 87.5 | 87.1 | 88.0 | 86.0 |
 | supply_bounce_efficiency (V, project) | efficiency | at most 0.1 | 0.046 | 0.031 | 0.029 | 0.070 |
-| vdd_bounce_efficiency (mV, project) | efficiency | at most 10 | 0.84 | 0.55 | 0.58 | 1.26 |
+| vdd_bounce_efficiency (mV, project) | efficiency | at most 10 | 0.84 | 0.55 | 0.59 | 1.26 |
 | device_stress_efficiency (V, project) | efficiency | at most 1.65 | 1.31 | 1.27 | 1.33 | 1.41 |
 | idle_current (mA) | idle | at most 1.2 | 0.811 | | | |
-| offset (mV), ten samples at tt | idle | at most 5 | 0.05 to 1.35 | | | |
-| pop (mV, project), ten samples at tt | idle | at most 20 | **6.2 to 30.1** | | | |
+| offset (mV), ten samples at tt | idle | at most 5 | 0.02 to 1.52 | | | |
+| pop (mV, project), ten samples at tt | idle | at most 20 | **5.4 to 34.3** | | | |
 | startup (us) | startup | at most 50 | 16.5 | 12.5 | 13.5 | 16.5 |
 | overload_recovery (us) | startup | at most 20 | 15.5 | 18.5 | 18.5 | 13.5 |
-| pop_en_fall / pop_en_rise_again (mV, project) | startup | at most 20 | 0.83 / 3.55 | 1.10 / 5.51 | 1.06 / 5.08 | 2.90 / 3.63 |
+| pop_en_fall / pop_en_rise_again (mV, project) | startup | at most 20 | 0.84 / 3.44 | 1.08 / 5.40 | 1.05 / 4.99 | 2.90 / 3.54 |
 | supply_bounce_overload (V, project) | startup | at most 0.1 | 0.076 | 0.060 | 0.061 | 0.095 |
-| device_stress_overload (V, project) | startup | at most 1.65 | 1.443 | 1.467 | 1.514 | 1.542 |
+| device_stress_overload (V, project) | startup | at most 1.65 | 1.443 | 1.467 | 1.514 | 1.507 |
 | tone_thd (dB) | tone | at most -50 | -51.8 | | | |
-| thd_n (dB), model | model | at most -70 (stretch -80) | -87.1 | -84.8 | -86.4 | -88.8 |
+| thd_n (dB), model | model | at most -70 (stretch -80) | -87.2 | -84.8 | -86.4 | -88.8 |
 | loop_pm (deg), model | model | at least 45 | 69.7 | 70.9 | 71.9 | 67.5 |
-| unity-gain frequency (kHz), model | model | | 104.9 | 103.6 | 102.5 | 106.2 |
+| unity-gain frequency (kHz), model | model | | 105.1 | 103.7 | 102.6 | 106.4 |
 | logic_bench (failures) | logic | 0 | 0 | | | |
 | logic_reset (unknown outputs) | logic | 0 | 0 | | | |
 | slack_setup_slow / slack_hold_slow (ns) | flow | at least 0 | 4.875 / 0.397 | | | |
 | slack_setup_fast / slack_hold_fast (ns) | flow | at least 0 | 5.500 / 0.137 | | | |
 | route_violations | flow | 0 | 0 | | | |
 
-The edge-delay spread is taken on the schematic of pwm_core, which is not drawn yet. The carrier
-start-up includes the eight periods of hold, in which the servo runs without its filter. Idle,
-efficiency and each step of the delay bench are measured from 25 us after EN or later, and the
-tone from 40 us after EN. The analog decoupling holds on-chip VDD to VSS within 1.3 mV of the pad
-supply at every corner (0.722 mA of idle current without it and 0.724 mA with it in the CI run on
-commit 7bfd73b). The idle current is now 0.811 mA: the larger catch switches raised the bridge's
-own idle current from 174 uA to 261 uA at tt (bridge bench). The pop misses its limit in three of
-the ten mismatch samples, because after release the loop filter has to take up the offsets of the
-comparator and the carrier and the loop overshoots while it does. Without
-mismatch it is 5.0 mV. With int2's clamps across C2 alone the startup bench prints every figure
-at every corner. Recovery after the overload is within the row's 20 us but reaches 18.5 us at
-ss_hot and ss_cold, against the 15 us that the plan budgets. After the overload the catch
-switches now hold each leg at its rail through the dead time at the receiver's current, so the
-largest voltage across a bridge device is 1.54 V, where the CI run on commit 50536d8 found 1.670 V
-at ss_cold; the supply bounce after the overload rose to 0.095 V at ff_cold, within its 0.1 V.
-The tone gives -51.8 dB of THD on a 0.8 V fundamental. The plot in doc/tone_tt.png comes from the
-CI run on commit 50536d8, before the catch change, which gave -51.8 dB too, mostly the third
-harmonic (2.6 mV) and the second (1.6 mV).
+On the schematic of pwm_core (CI run on commit 2ba66f9) the edge-delay spread was 0.20, 0.14,
+0.16 and 0.28 ns and the comparator delay 4.08, 4.20, 4.64 and 4.34 ns at the four corners, so
+the extracted core moves the spread by at most 0.02 ns and is 0.3 ns to 0.5 ns faster (datasheet,
+layout of pwm_core). The carrier start-up includes the eight periods of hold, in which the servo
+runs without its filter. Idle, efficiency and each step of the delay bench are measured from 25 us
+after EN or later, and the tone from 40 us after EN. The analog decoupling holds on-chip VDD to VSS
+within 1.3 mV of the pad supply at every corner. The idle current of 0.811 mA includes the
+bridge's own 261 uA at tt (bridge bench), most of it in the catch switches. The pop misses its
+limit in two of the ten mismatch samples (samples 3 and 9), because after release the loop filter
+has to take up the offsets of the comparator and the carrier and the loop overshoots while it
+does. The extracted netlist holds more devices than the schematic, so every device draws other
+mismatch values for the same seeds, and the samples are not the schematic's (6.2 mV to 30.1 mV
+there, three samples above 20 mV). Recovery after the overload is within the row's 20 us but
+reaches 18.5 us at ss_hot and ss_cold, against the 15 us that the plan budgets. The largest
+voltage across a bridge device after the overload is 1.514 V (ss_cold), and the supply bounce
+after it 0.095 V at ff_cold, within its 0.1 V. The tone gives -51.8 dB of THD on a 0.8 V
+fundamental. The plot in doc/tone_tt.png comes from the CI run on commit 50536d8, on the
+schematic, which gave -51.8 dB too, mostly the third harmonic (2.6 mV) and the second (1.6 mV).
 
 The count and agree benches are cut at one minute in CI. They run the whole circuit for 75 us
-(twelve times) and 79 us (four times), at 16 s to 25 s of CPU a simulated microsecond, which CI
-can't hold next to the other whole-circuit runs. `make count` and `make agree` run them to their
-end. The agree bench ran to its end on commit e4676ab at tt (0.015 dB against 0.3 dB) and was
-last run at ss_hot on commit 65ae921 (0.052 dB), before the integrator and decoupling changes.
-`make count` on commit e4676ab at tt ended all three runs near 73.8 us of 75 us with 'time
-reversal in Icarus Shim VPI' from d_cosim, so the count rows have no figure yet. Every unmet or unmeasured row
-and the drawn pwm_core with its layout fault are listed in `signoff/pending`, which CI prints.
+(twelve times) and 79 us (four times), which CI can't hold next to the other whole-circuit runs.
+`make count` and `make agree` run them to their end. The agree bench ran to its end on commit
+e4676ab at tt (0.015 dB against 0.3 dB) and at ss_hot on commit 65ae921 (0.052 dB), both on the
+schematic of pwm_core. The count rows have no figure yet, and the test_count row in
+`signoff/pending` records why. Every unmet or unmeasured row is listed in `signoff/pending`, which
+CI prints.
 
 ## Tools
 
