@@ -9,7 +9,8 @@ xbridge cmp run outp outn vdd vss pvdd pvss bridge
 xdecap vdd vss decap
 
 * WIRE LOADS
-* Estimated at 0.1 fF/um over about 200 um of route between blocks
+* Estimated at 0.1 fF/um over about 200 um of route between blocks. The wiring inside pwm_core
+* comes from its extracted layout, so none of these stands for it.
 xw1 int1p vss cparasitic c=20f
 xw2 int1n vss cparasitic c=20f
 xw3 lfp vss cparasitic c=20f
