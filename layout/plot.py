@@ -3,7 +3,6 @@
 import os
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
 
 PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")

@@ -13,10 +13,7 @@ sys.path.append(os.path.join(KLAYOUT, "python", "pycell4klayout-api", "source", 
 import pya  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
-LAYERS = {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
-    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
-}
+LAYERS = {"poly": (5, 0), "nwell": (31, 0), "m1": (8, 0), "m2": (10, 0), "m3": (30, 0)}
 TEXT = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25)}
 VIA_LAYERS = {"poly": "GatPoly", "activ": "Activ", "m1": "Metal1", "m2": "Metal2", "m3": "Metal3"}
 
