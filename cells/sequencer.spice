@@ -7,16 +7,20 @@ xmenb_p enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
 * CLOCK GATE
 * The clock runs only while en and run differ, that is while counting and while
 * stopping. A stopped clock rests high, so enabling it never makes a rising edge.
+* When en falls with the clock low, stopping it makes a rising edge that clears the
+* counter. That edge must come after en has cleared run_master through the release
+* gate, or it latches a count of 7: the select turns to hold through the pmos only
+* once bias_en has fallen, and the long pull-down on stopped makes the edge slow.
 xmsel_run_n stopped en run vss sg13_lv_nmos w=0.3u l=0.13u
 xmsel_run_p stopped enb run vdd sg13_lv_pmos w=0.3u l=0.13u
-xmsel_hold_n stopped enb hold vss sg13_lv_nmos w=0.3u l=0.13u
-xmsel_hold_p stopped en hold vdd sg13_lv_pmos w=0.3u l=0.13u
+xmsel_hold_n stopped enb hold vss sg13_lv_nmos w=0.3u l=0.13u    $ passes hold low at a stop; high only to vdd - vth
+xmsel_hold_p stopped bias_en hold vdd sg13_lv_pmos w=0.3u l=0.13u $ bias_en falls after enb, only with run low
 * The gate and the clock inverter have 0.5 um channels to slow both clock edges. With
 * 0.13 um channels an edge switched every counter latch within one timestep, and the
 * PSP Newton iterate, which has no voltage limiting, diverged at crossed corners.
 xmgate_n1 clock_b clkc vss vss sg13_lv_nmos w=0.5u l=0.5u
-xmgate_n2 clock_b stopped vss vss sg13_lv_nmos w=0.5u l=0.5u
-xmgate_p1 clock_b_s stopped vdd vdd sg13_lv_pmos w=2u l=0.5u       $ series pair, edges near those of the pull-down
+xmgate_n2 clock_b stopped vss vss sg13_lv_nmos w=0.5u l=2u     $ stop edge 0.5 ns or more after run_master_b rises, at the locked corners
+xmgate_p1 clock_b_s stopped vdd vdd sg13_lv_pmos w=2u l=0.5u       $ series pair, edges near those of the clkc pull-down
 xmgate_p2 clock_b clkc clock_b_s vdd sg13_lv_pmos w=2u l=0.5u
 xmclock_n clock clock_b vss vss sg13_lv_nmos w=0.5u l=0.5u
 xmclock_p clock clock_b vdd vdd sg13_lv_pmos w=1u l=0.5u
@@ -97,7 +101,8 @@ xm2keep_p stage2_slave q1b q2b vdd sg13_lv_pmos w=0.3u l=0.13u
 * RELEASE CONDITION
 * Count 7 with en high. The en input keeps a count of 7 from setting run when en
 * falls with the clock low, because stopping the clock then makes a rising edge
-* before the counter clears. Inputs that change least sit nearest vdd, which limits
+* before the counter clears; the clock gate holds that edge back until en has
+* reached run_master. Inputs that change least sit nearest vdd, which limits
 * how far the floating stack nodes are lifted above vdd.
 xmnext_n1 next enb vss vss sg13_lv_nmos w=0.3u l=0.13u
 xmnext_n2 next q0b vss vss sg13_lv_nmos w=0.3u l=0.13u

@@ -15,7 +15,7 @@ Operation
   when the bridge is released on a rising CLKC edge. The legs are complementary, so the receiver
   sees a +-VDD square wave whose mean follows twice the input.
 - When EN falls, the bridge stops with both legs low on the next rising CLKC edge, and the bias
-  and carrier are removed after it.
+  and carrier are removed after it. An EN that falls during the hold keeps both legs low.
 - The legs switch in about 1 ns (0.55 ns to 1.15 ns over the corners). Each main gate turns on
   through an rppd resistor and off through a strong driver, and each switch is released by the
   other main gate alone, so a load current on a body diode can't stall the dead time. Through the

@@ -213,3 +213,9 @@ in ``signoff/pending``.
        extracted netlist. The layout labels both in its top cell.
      - Robustness sweep over the ten mismatch samples and at every corner, on the extracted core
        (``doc/sweep.rst``).
+   * - R23
+     - moderate
+     - EN falling with CLKC low before the release edge latched count 7, so the bridge ran about
+       300 ns with EN low.
+     - The clock's stop edge waits for bias_en and a slow gate pull-down.
+     - Row ``sequencer_late_stop``.
