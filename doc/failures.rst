@@ -210,7 +210,11 @@ Start-up sequencer and integrator reset
   after the CLKC fall to 10 ns before the release edge, with 0.05 ns to 10 ns edges, gave at most
   4.5 mV over the locked corners (112 runs, none stopped), where the old cell latched at every
   time with edges up to 2 ns. The scratch whole-circuit deck gave run at most 0.68 mV and the legs
-  0.06 mV at every locked corner. Release, stop, bias order and quiet rows did not move.
+  0.06 mV at every locked corner, and the crossed corners 1.1 mV to 9.5 mV (``make crossed``).
+  Supply ramps of 0.8 us to 4 us with EN low, then a late EN fall, at the locked and crossed
+  corners (147 runs for each cell) stopped once on the ramp with the mended cell (ss_cold, 1 us
+  ramp) and twice with the old one (0.85 us and 0.9 us ramps), where a run stops at random. Release,
+  stop, bias order and quiet rows did not move.
 
 Release transient
 -----------------
