@@ -57,7 +57,7 @@ Figures
 -------
 
 Every figure below comes from ``signoff run signoff/varpwm.toml`` in a run of ``.ci/run`` on
-commit af58673. pwm_core is simulated from its extracted layout (capacitance only) in every bench,
+commit 394d85c. pwm_core is simulated from its extracted layout (capacitance only) in every bench,
 so the comparator delay and the edge-delay spread are figures of the extracted core, and every
 other block is simulated from its schematic with the kit's corner models.
 
@@ -75,6 +75,7 @@ Bridge edge, 10 % to 90 %       0.5 ns to 2 ns     0.59-0.92 0.65-1.33 0.62-1.35
 Bridge supply bounce            at most 0.1 V      0.046     0.031     0.029     0.070
 Bridge device stress            at most 1.65 V     1.31      1.27      1.33      1.41
 Release after EN                8 CLKC periods     8         8         8         8
+Run after EN falls in the hold  at most 100 mV     2.88      1.97      1.06      9.66
 Edge-delay spread               at most 2 ns       0.19      0.14      0.14      0.27
 Device stress, +-90 % input     at most 1.65 V     1.39      1.42      1.47      1.47
 Supply bounce, +-90 % input     at most 0.1 V      0.063     0.052     0.050     0.084
@@ -82,7 +83,7 @@ VDD bounce, +-90 % input        at most 10 mV      0.84      0.55      0.59     
 Efficiency at 10 mW             at least 78 %      87.5      87.1      88.0      86.0
 VDD bounce at 10 mW             at most 10 mV      0.84      0.55      0.59      1.26
 Idle supply current             at most 1.2 mA     0.811
-Output offset, ten samples      at most 5 mV       0.02-1.52
+Output offset, ten samples      at most 5 mV       0.01-1.52
 Pop, ten samples                at most 20 mV      5.4-34.3
 Start-up to 1 %                 at most 50 us      16.5      12.5      13.5      16.5
 Overload recovery to 1 %        at most 20 us      15.5      18.5      18.5      13.5

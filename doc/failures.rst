@@ -214,7 +214,8 @@ Start-up sequencer and integrator reset
   Supply ramps of 0.8 us to 4 us with EN low, then a late EN fall, at the locked and crossed
   corners (147 runs for each cell) stopped once on the ramp with the mended cell (ss_cold, 1 us
   ramp) and twice with the old one (0.85 us and 0.9 us ramps), where a run stops at random. Release,
-  stop, bias order and quiet rows did not move.
+  stop, bias order and quiet rows did not move, and the CI run on commit 394d85c gave the pop at
+  5.4 mV to 34.3 mV over the ten samples at tt, as before the change.
 
 Release transient
 -----------------

@@ -186,15 +186,12 @@ first landed.
 
 ## Results
 
-Every figure below comes from a run of `.ci/run` on a clean clone of commit af58673, with a
-read-only copy of the shared folder beside it and an empty HOME (75 minutes of wall time and about
-415 CPU minutes on eight cores). `signoff run signoff/pwm_core.toml` gave SIGNOFF PASS with its
-planted fault caught, and `signoff run signoff/varpwm.toml` gave SIGNOFF OPEN with 43 of 47 spec
-items passed and all three of its planted faults caught. The commit after it gives the schematic
-of pwm_cmp the layout's two fingers on the input pair and the output pull-down, which no CI run
-simulates, because every bench takes pwm_core from its extracted layout (LVS still matches, in a
-run of `signoff run signoff/pwm_core.toml` on that commit), and changes documents and
-`signoff/pending`.
+Every figure below comes from a run of `.ci/run` on a clean clone of commit 394d85c, with a
+read-only copy of the shared folder beside it and an empty HOME (48 minutes of wall time on eight
+cores). `signoff run signoff/pwm_core.toml` gave SIGNOFF PASS with its planted fault caught, and
+`signoff run signoff/varpwm.toml` gave SIGNOFF OPEN with 44 of 48 spec items passed and all three
+of its planted faults caught. Every bench takes pwm_core from its extracted layout, so no bench
+simulates the schematic of pwm_cmp, which LVS matches to the layout in the same run.
 
 pwm_core is simulated from its extracted layout (capacitance only) in every bench of both
 configurations, and every other block from its schematic with the kit's corner models. signoff
@@ -221,6 +218,7 @@ counter's figures come from its RTL and its routed layout.
 | edge_time_min (ns, project) | bridge | at least 0.5 | 0.59 | 0.65 | 0.62 | 0.56 |
 | sequencer_release (periods, project) | sequencer | exactly 8 | 8 | 8 | 8 | 8 |
 | sequencer_stop (ns, project) | sequencer | at most 1000 | 900.6 | 900.9 | 900.8 | 900.4 |
+| sequencer_late_stop (mV, project) | sequencer | at most 100 | 2.88 | 1.97 | 1.06 | 9.66 |
 | edge_delay_spread (ns), extracted core | delay | at most 2 (stretch 0.5) | 0.19 | 0.14 | 0.14 | 0.27 |
 | device_stress_delay (V, project) | delay | at most 1.65 | 1.39 | 1.42 | 1.47 | 1.47 |
 | supply_bounce_delay (V, project) | delay | at most 0.1 | 0.063 | 0.052 | 0.050 | 0.084 |
@@ -230,11 +228,11 @@ counter's figures come from its RTL and its routed layout.
 | vdd_bounce_efficiency (mV, project) | efficiency | at most 10 | 0.84 | 0.55 | 0.59 | 1.26 |
 | device_stress_efficiency (V, project) | efficiency | at most 1.65 | 1.31 | 1.27 | 1.33 | 1.41 |
 | idle_current (mA) | idle | at most 1.2 | 0.811 | | | |
-| offset (mV), ten samples at tt | idle | at most 5 | 0.02 to 1.52 | | | |
+| offset (mV), ten samples at tt | idle | at most 5 | 0.01 to 1.52 | | | |
 | pop (mV, project), ten samples at tt | idle | at most 20 | **5.4 to 34.3** | | | |
 | startup (us) | startup | at most 50 | 16.5 | 12.5 | 13.5 | 16.5 |
 | overload_recovery (us) | startup | at most 20 | 15.5 | 18.5 | 18.5 | 13.5 |
-| pop_en_fall / pop_en_rise_again (mV, project) | startup | at most 20 | 0.84 / 3.44 | 1.08 / 5.40 | 1.05 / 4.99 | 2.90 / 3.54 |
+| pop_en_fall / pop_en_rise_again (mV, project) | startup | at most 20 | 0.84 / 3.44 | 1.08 / 5.40 | 1.06 / 4.99 | 2.90 / 3.54 |
 | supply_bounce_overload (V, project) | startup | at most 0.1 | 0.076 | 0.060 | 0.061 | 0.095 |
 | device_stress_overload (V, project) | startup | at most 1.65 | 1.443 | 1.467 | 1.514 | 1.507 |
 | tone_thd (dB) | tone | at most -50 | -51.8 | | | |
