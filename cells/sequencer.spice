@@ -101,9 +101,8 @@ xm2keep_p stage2_slave q1b q2b vdd sg13_lv_pmos w=0.3u l=0.13u
 * RELEASE CONDITION
 * Count 7 with en high. The en input keeps a count of 7 from setting run when en
 * falls with the clock low, because stopping the clock then makes a rising edge
-* before the counter clears; the clock gate holds that edge back until en has
-* reached run_master. Inputs that change least sit nearest vdd, which limits
-* how far the floating stack nodes are lifted above vdd.
+* before the counter clears (see the clock gate). Inputs that change least sit
+* nearest vdd, which limits how far the floating stack nodes are lifted above vdd.
 xmnext_n1 next enb vss vss sg13_lv_nmos w=0.3u l=0.13u
 xmnext_n2 next q0b vss vss sg13_lv_nmos w=0.3u l=0.13u
 xmnext_n3 next q1b vss vss sg13_lv_nmos w=0.3u l=0.13u

@@ -190,32 +190,33 @@ Start-up sequencer and integrator reset
 - **Release after EN has fallen** (``sequencer``, row ``sequencer_late_stop``). EN falling with
   CLKC low in the last hold period set run until the next rising CLKC edge: 1210 mV at tt with a
   0.2 ns EN edge, 1092 mV to 1328 mV at the other corners, and in a scratch whole-circuit deck at
-  ss_cold (EN low 0.3 us before the release edge, extracted pwm_core) run reached 1.096 V and a leg
-  1.12 V. The clock gate's select joined hold as EN fell, so stopping the clock made a rising edge
-  about 1 ns later, before EN had cleared run_master through the release gate, the master's input
-  switch and the 2u/1u gate capacitors on run_master and run_master_b. Attempts, with the margin
-  from run_master_b rising to the clock's stop edge crossing mid-supply at the four locked corners:
-  select's PMOS gated by bias_en, which falls only after enb and only with run low, met the row
-  (3.4 mV to 21.8 mV) with about 0.07 ns of margin at ss_cold, and all 30 mismatch samples at
-  ss_cold latched; with a 0.3u/0.5u NMOS beside it the longer gate coupled enb onto the select,
-  which rose 50 ps sooner, and ss_cold latched. A long pull-down on the select in the gate's NOR
-  slows the stop edge alone, because every other clock edge comes from CLKC: 0.5u/1u gave 0.19 ns
-  to 0.27 ns, 0.5u/2u without the bias_en gate 0.38 ns to 0.86 ns, 0.3u/2u 0.79 ns to 1.59 ns and
-  0.5u/4u 1.19 ns to 2.33 ns, but the last two stopped with 'timestep too small' at a CLKC edge in
-  2 and 3 of 30 mismatch samples at ss_cold, where the old cell ran all 30. The cell now has the
-  bias_en gate and a 0.5u/2u pull-down: 0.50 ns (ff_cold) to 1.04 ns (ss_hot) of margin, and the
-  row at 2.9, 2.0, 1.1 and 9.7 mV at tt, ss_hot, ss_cold and ff_cold. Over 30 mismatch samples
-  each at tt, ss_cold and ff_cold run stayed below 7.1, 1.5 and 12.4 mV, with 0, 1 and 1 stops at
-  a counting CLKC edge against 0, 0 and 1 for the old cell. EN falling at seven times from 3 ns
-  after the CLKC fall to 10 ns before the release edge, with 0.05 ns to 10 ns edges, gave at most
-  4.5 mV over the locked corners (112 runs, none stopped), where the old cell latched at every
-  time with edges up to 2 ns. The scratch whole-circuit deck gave run at most 0.68 mV and the legs
-  0.06 mV at every locked corner, and the crossed corners 1.1 mV to 9.5 mV (``make crossed``).
-  Supply ramps of 0.8 us to 4 us with EN low, then a late EN fall, at the locked and crossed
-  corners (147 runs for each cell) stopped once on the ramp with the mended cell (ss_cold, 1 us
-  ramp) and twice with the old one (0.85 us and 0.9 us ramps), where a run stops at random. Release,
-  stop, bias order and quiet rows did not move, and the CI run on commit 394d85c gave the pop at
-  5.4 mV to 34.3 mV over the ten samples at tt, as before the change.
+  ss_cold (EN low 0.3 us before the release edge, extracted pwm_core) run reached 1.096 V and a
+  leg 1.12 V. The clock gate's select joined hold as EN fell, so stopping the clock made a rising
+  edge about 1 ns later, before EN had cleared run_master through the release gate, the master's
+  input switch and the 2u/1u gate capacitors on run_master and run_master_b. Attempts, with the
+  margin from run_master_b rising to the clock's stop edge crossing mid-supply at the four locked
+  corners: select's PMOS gated by bias_en, which falls only after enb and only with run low, met
+  the row (3.4 mV to 21.8 mV) with about 0.07 ns of margin at ss_cold, and all 30 mismatch samples
+  at ss_cold latched; with the select's NMOS lengthened to 0.3u/0.5u as well, its gate coupled enb
+  onto the select, which rose 50 ps sooner, and ss_cold latched. A long pull-down on the select in
+  the gate's NOR slows the stop edge alone, because every other clock edge comes from CLKC:
+  0.5u/1u gave 0.19 ns to 0.27 ns, 0.5u/2u without the bias_en gate 0.38 ns to 0.86 ns, 0.3u/2u
+  0.79 ns to 1.59 ns and 0.5u/4u 1.19 ns to 2.33 ns, but the last two stopped with 'timestep too
+  small' at a CLKC edge in 2 and 3 of 30 mismatch samples at ss_cold, where the old cell ran all
+  30. The cell now has the bias_en gate and a 0.5u/2u pull-down: 0.50 ns (ff_cold) to 1.04 ns
+  (ss_hot) of margin, and the row at 2.9, 2.0, 1.1 and 9.7 mV at tt, ss_hot, ss_cold and ff_cold.
+  Over 30 mismatch samples each at tt, ss_cold and ff_cold run stayed below 7.1, 1.5 and 12.4 mV,
+  with 0, 1 and 1 stops at a counting CLKC edge against 0, 0 and 1 for the old cell. EN falling at
+  seven times from 3 ns after the CLKC fall to 10 ns before the release edge, with 0.05 ns to 10
+  ns edges, gave at most 4.5 mV over the locked corners (112 runs, none stopped), where the old
+  cell latched at every time with edges up to 2 ns. The sequencer bench at the crossed corners
+  gave 1.1 mV to 9.5 mV (``make crossed``), and the scratch whole-circuit deck run at most 0.68 mV
+  and the legs 0.06 mV at every locked corner. Supply ramps of 0.8 us to 4 us with EN low, then a
+  late EN fall, at the locked and crossed corners (147 runs for each cell) stopped once on the
+  ramp with the mended cell (ss_cold, 1 us ramp) and twice with the old one (0.85 us and 0.9 us
+  ramps), where a run stops at random. Release, stop, bias order and quiet rows did not move, and
+  the CI run on commit 394d85c gave the pop at 5.4 mV to 34.3 mV over the ten samples at tt, as
+  before the change.
 
 Release transient
 -----------------
