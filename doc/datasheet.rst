@@ -9,11 +9,13 @@ temperature -10 C to 70 C, devices sg13_lv with rppd resistors and cap_cmim capa
 Operation
 ---------
 
-- EN low holds both legs low and turns every bias off. EN high starts the bias and the carrier at
-  once, while the sequencer holds both legs low and resets both integrators for eight CLKC periods.
-  In that time the carrier's mid-level servo runs without its filter, so the mid-level has settled
-  when the bridge is released on a rising CLKC edge. The legs are complementary, so the receiver
-  sees a +-VDD square wave whose mean follows twice the input.
+- EN low holds both legs low and turns every bias off. Raise EN only once VDD and PVDD are within
+  1.08 V to 1.32 V, because the sequencer has no supply monitor. EN high starts the bias and the
+  carrier at once, while the sequencer holds both legs low and resets both integrators until the
+  eighth rising CLKC edge after EN, seven to eight periods later, and releases the bridge on that
+  edge. In that time the carrier's mid-level servo runs without its filter, so the mid-level has
+  settled when the bridge is released. The legs are complementary, so the receiver sees a +-VDD
+  square wave whose mean follows twice the input.
 - When EN falls, the bridge stops with both legs low on the next rising CLKC edge, and the bias
   and carrier are removed after it. An EN that falls during the hold keeps both legs low.
 - The legs switch in about 1 ns (0.55 ns to 1.15 ns over the corners). Each main gate turns on
@@ -32,7 +34,9 @@ Operation
   1/(R C) and the loop bandwidth holds over corners.
 - TEST high starts the test counter. After each window of 64 CLKC periods it shifts a 27-bit frame
   out on TWORD, one bit per CLKT cycle: start 1, OUTP high count, OUTN high count, even parity,
-  stop 1. A frame in progress finishes before TEST low resets the counter.
+  stop 1. A frame in progress finishes before TEST low resets the counter. TEST low for 30 CLKT
+  cycles resets the counter, and nothing else does, so TEST must be low that long after power-up
+  before a count is read.
 
 Ports
 -----
@@ -44,7 +48,10 @@ INP, INN    in        common mode VDD/2, 0.45 V peak differential  audio input
 IBIAS       in        10 uA into the pin                           bias current
 CLKC        in        1 MHz, 0 to VDD                              carrier clock
 EN          in        0 to VDD                                     enable, low holds both legs low and
-                                                                   every bias off
+                                                                   every bias off. Raise EN only once
+                                                                   VDD and PVDD are within 1.08 V to
+                                                                   1.32 V, because the sequencer has no
+                                                                   supply monitor.
 OUTP, OUTN  out       0 to VDD                                     bridge legs
 VDD, VSS    supply    1.08 V to 1.32 V                             analog blocks, comparator,
                                                                    non-overlap logic, test counter
@@ -74,7 +81,8 @@ Bridge dead time (25 mA)        at most 3 ns       1.55      1.94      1.91     
 Bridge edge, 10 % to 90 %       0.5 ns to 2 ns     0.59-0.92 0.65-1.33 0.62-1.35 0.56-0.86
 Bridge supply bounce            at most 0.1 V      0.046     0.031     0.029     0.070
 Bridge device stress            at most 1.65 V     1.31      1.27      1.33      1.41
-Release after EN                8 CLKC periods     8         8         8         8
+Release after EN                eighth rising      8         8         8         8
+                                CLKC edge
 Run after EN falls in the hold  at most 100 mV     2.88      1.97      1.06      9.66
 Edge-delay spread               at most 2 ns       0.19      0.14      0.14      0.27
 Device stress, +-90 % input     at most 1.65 V     1.39      1.42      1.47      1.47
@@ -92,10 +100,10 @@ Supply bounce after overload    at most 0.1 V      0.076     0.060     0.061    
 Device stress after overload    at most 1.65 V     1.44      1.47      1.51      1.51
 =============================== ================== ========= ========= ========= =========
 
-The carrier start-up includes the eight periods of hold. Idle, efficiency and every step of the
-delay bench are measured from 25 us after EN or later, the tone from 40 us after EN. The pop, the
-largest ten-period mean of the output after EN with zero input, misses its limit in two of the
-ten mismatch samples. After release the loop filter has to take up the offsets of the comparator
+The carrier start-up includes the hold. Idle, efficiency and every step of the delay bench are
+measured from 25 us after EN or later, the tone from 40 us after EN. The pop, the largest
+ten-period mean of the output after EN with zero input, misses its limit in two of the ten
+mismatch samples. After release the loop filter has to take up the offsets of the comparator
 and the carrier, and the loop overshoots while it does. The extracted netlist holds more devices
 than the schematic, so the same seeds draw other mismatch values, and on the schematic (CI run on
 commit 2ba66f9) the pop was 6.2 mV to 30.1 mV over the samples and 5.0 mV without mismatch.
@@ -143,13 +151,18 @@ comparator's input pair is common-centroid (fingers cn, cp, cp, cn) with a dummy
 These figures come from ``signoff run signoff/pwm_core.toml`` in the run of ``.ci/run`` on commit
 af58673, and the delays from the extracted netlist (capacitance only).
 
-=============================== ================== ========= ========= ========= =========
-Figure                          Limit              tt        ss_hot    ss_cold   ff_cold
-=============================== ================== ========= ========= ========= =========
+=============================== ================== ===============================
+Figure                          Limit              Value
+=============================== ================== ===============================
 Area                                               185.2 um x 88.0 um (16,303 um2)
 DRC, kit's KLayout deck         no violation       none
 LVS, Magic and netgen           match              56 devices and 10 ports match
 Wiring capacitance                                 1,518 fF
+=============================== ================== ===============================
+
+=============================== ================== ========= ========= ========= =========
+Figure                          Limit              tt        ss_hot    ss_cold   ff_cold
+=============================== ================== ========= ========= ========= =========
 Comparator delay, extracted     at most 5 ns       3.81      3.67      4.16      4.05
 Comparator delay, schematic     at most 5 ns       4.08      4.20      4.64      4.34
 =============================== ================== ========= ========= ========= =========
@@ -186,9 +199,12 @@ Unity-gain frequency            kHz                105.1     103.7     102.6    
 The model clamps int2's output with C2 taking the rest, as the circuit's clamps across C2 alone
 do. No bench compares its overload recovery with the transistors' yet.
 
-The model's THD+N is set by the input noise down to about -3 dBFS. Against frequency it rises
-above 2 kHz, where the loop gain falls and the third harmonic grows, to -67.4 dB at 6 kHz and
--3 dBFS, and drops back to the noise once the third harmonic leaves the band above 6.7 kHz
+The model leaves out harmonics of the transistor circuit, which grow with frequency. The tone
+bench's transistor run carries a second harmonic of 1.6 mV on 0.8 V at 10 kHz (CI run on commit
+50536d8, schematic, the run of the tone plot above), where the model's curve stays at the noise, so
+the THD+N figures here are the model's alone and the circuit's can be higher. Against frequency the
+model's THD+N rises above 2 kHz, where the loop gain falls and the third harmonic grows, to
+-67.4 dB at 6 kHz and -3 dBFS, and drops back to the noise once the third harmonic leaves the band above 6.7 kHz
 (``make curves`` on commit 7bfd73b, model with the tt coefficients of that commit, before the
 integrator change, and not run again since).
 

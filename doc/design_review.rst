@@ -51,8 +51,8 @@ in ``signoff/pending``.
    * - R5
      - moderate
      - Measuring at 40 us lets a design that settles at 45 us read 6 mV of offset.
-     - Settle 20 us after EN (the release comes after eight carrier periods). Two successive 5 us
-       windows must agree within a tenth of the row's limit or no figure is printed.
+     - Settle 20 us after EN (the release comes on the eighth rising CLKC edge after EN). Two
+       successive 5 us windows must agree within a tenth of the row's limit or no figure is printed.
      - Every whole-circuit bench, through ``varpwm.post``.
    * - R6
      - moderate
@@ -112,8 +112,8 @@ in ``signoff/pending``.
      - serious
      - After EN the output sat at -1.1 V mean for about 3 us while the carrier started and the
        integrators wound up.
-     - Sequencer cell: both legs low and the integrators reset for eight CLKC periods, release on a
-       rising CLKC edge. int1 shorts its outputs and summing nodes differentially, int2 its outputs,
+     - Sequencer cell: both legs low and the integrators reset until the eighth rising CLKC edge
+       after EN, release on that edge. int1 shorts its outputs and summing nodes differentially, int2 its outputs,
        its zero nodes and R2, through 16 um switches. The carrier's servo filter is bypassed in
        hold, so the mid-level has settled at release.
      - ``sequencer`` bench (rows ``sequencer_*``) and the project row ``pop`` from ``idle``.
@@ -219,3 +219,10 @@ in ``signoff/pending``.
        300 ns with EN low.
      - The clock's stop edge waits for bias_en and a slow gate pull-down.
      - Row ``sequencer_late_stop``.
+   * - R24
+     - moderate
+     - Documents said eight hold periods, gave no EN or TEST timing, and gave the model's THD+N as
+       the chip's.
+     - Datasheet and README give the release edge, EN after the supplies, TEST low after power-up,
+       model-only THD+N.
+     - None (documents).

@@ -233,7 +233,7 @@ def startup(folder, vdd):
 
     # EN low pulse at zero input
     # Ten periods don't fit between EN falling and the second EN rise. That start holds the legs
-    # low for eight carrier periods, so the windows around EN falling run on past it.
+    # low until the eighth rising carrier edge, so the windows around EN falling run on past it.
     figures["pop_fall_mv"] = pop_mv(record, vdd, STARTUP["disable"] - 3e-6, STARTUP["enable_again"] + 8e-6)
     figures["pop_rise_mv"] = pop_mv(record, vdd, STARTUP["enable_again"], STARTUP["end"])
 

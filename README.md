@@ -19,9 +19,9 @@ the same slope at every duty.
  IBIAS ──► bias ──► every block                CLKT, TEST, OUTP, OUTN, CLKC ──► tcount ──► TWORD
 ```
 
-After EN rises the sequencer holds both legs low and resets both integrators for eight CLKC
-periods, then releases the bridge on a rising CLKC edge. When EN falls it stops the bridge on the
-next rising CLKC edge and only then removes the bias.
+After EN rises the sequencer holds both legs low and resets both integrators until the eighth
+rising CLKC edge after EN, seven to eight periods later, and releases the bridge on that edge. When
+EN falls it stops the bridge on the next rising CLKC edge and only then removes the bias.
 
 ## Blocks
 
@@ -45,7 +45,7 @@ next rising CLKC edge and only then removes the bias.
 | INP, INN | in | common mode VDD/2, 0.45 V peak differential | audio input |
 | IBIAS | in | 10 uA into the pin | bias current |
 | CLKC | in | 1 MHz, 0 to VDD | carrier clock |
-| EN | in | 0 to VDD | enable; low holds both legs low and every bias off |
+| EN | in | 0 to VDD | enable; low holds both legs low and every bias off. Raise EN only once VDD and PVDD are within 1.08 V to 1.32 V, because the sequencer has no supply monitor. |
 | OUTP, OUTN | out | 0 to VDD | bridge legs |
 | VDD, VSS | supply | 1.08 V to 1.32 V | analog blocks, comparator, non-overlap logic |
 | PVDD, PVSS | supply, two pads each | same as VDD | drivers and H-bridge |
@@ -216,7 +216,7 @@ counter's figures come from its RTL and its routed layout.
 | device_stress_bridge (V, project) | bridge | at most 1.65 | 1.31 | 1.27 | 1.33 | 1.41 |
 | edge_time_max (ns, project) | bridge | at most 2 | 0.92 | 1.33 | 1.35 | 0.86 |
 | edge_time_min (ns, project) | bridge | at least 0.5 | 0.59 | 0.65 | 0.62 | 0.56 |
-| sequencer_release (periods, project) | sequencer | exactly 8 | 8 | 8 | 8 | 8 |
+| sequencer_release (rising CLKC edges, project) | sequencer | exactly 8 | 8 | 8 | 8 | 8 |
 | sequencer_stop (ns, project) | sequencer | at most 1000 | 900.6 | 900.9 | 900.8 | 900.4 |
 | sequencer_late_stop (mV, project) | sequencer | at most 100 | 2.88 | 1.97 | 1.06 | 9.66 |
 | edge_delay_spread (ns), extracted core | delay | at most 2 (stretch 0.5) | 0.19 | 0.14 | 0.14 | 0.27 |
@@ -236,7 +236,7 @@ counter's figures come from its RTL and its routed layout.
 | supply_bounce_overload (V, project) | startup | at most 0.1 | 0.076 | 0.060 | 0.061 | 0.095 |
 | device_stress_overload (V, project) | startup | at most 1.65 | 1.443 | 1.467 | 1.514 | 1.507 |
 | tone_thd (dB) | tone | at most -50 | -51.8 | | | |
-| thd_n (dB), model | model | at most -70 (stretch -80) | -87.2 | -84.8 | -86.4 | -88.8 |
+| thd_n (dB), model | model, without the circuit's harmonics | at most -70 (stretch -80) | -87.2 | -84.8 | -86.4 | -88.8 |
 | loop_pm (deg), model | model | at least 45 | 69.7 | 70.9 | 71.9 | 67.5 |
 | unity-gain frequency (kHz), model | model | | 105.1 | 103.7 | 102.6 | 106.4 |
 | logic_bench (failures) | logic | 0 | 0 | | | |
@@ -248,9 +248,9 @@ counter's figures come from its RTL and its routed layout.
 On the schematic of pwm_core (CI run on commit 2ba66f9) the edge-delay spread was 0.20, 0.14,
 0.16 and 0.28 ns and the comparator delay 4.08, 4.20, 4.64 and 4.34 ns at the four corners, so
 the extracted core moves the spread by at most 0.02 ns and is 0.3 ns to 0.5 ns faster (datasheet,
-layout of pwm_core). The carrier start-up includes the eight periods of hold, in which the servo
-runs without its filter. Idle, efficiency and each step of the delay bench are measured from 25 us
-after EN or later, and the tone from 40 us after EN. The analog decoupling holds on-chip VDD to VSS
+layout of pwm_core). The carrier start-up includes the hold, in which the servo runs without its
+filter. Idle, efficiency and each step of the delay bench are measured from 25 us after EN or
+later, and the tone from 40 us after EN. The analog decoupling holds on-chip VDD to VSS
 within 1.3 mV of the pad supply at every corner. The idle current of 0.811 mA includes the
 bridge's own 261 uA at tt (bridge bench), most of it in the catch switches. The pop misses its
 limit in two of the ten mismatch samples (samples 3 and 9), because after release the loop filter
