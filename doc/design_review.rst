@@ -113,9 +113,9 @@ in ``signoff/pending``.
      - After EN the output sat at -1.1 V mean for about 3 us while the carrier started and the
        integrators wound up.
      - Sequencer cell: both legs low and the integrators reset until the eighth rising CLKC edge
-       after EN, release on that edge. int1 shorts its outputs and summing nodes differentially, int2 its outputs,
-       its zero nodes and R2, through 16 um switches. The carrier's servo filter is bypassed in
-       hold, so the mid-level has settled at release.
+       after EN, release on that edge. int1 shorts its outputs and summing nodes differentially,
+       int2 its outputs, its zero nodes and R2, through 16 um switches. The carrier's servo filter
+       is bypassed in hold, so the mid-level has settled at release.
      - ``sequencer`` bench (rows ``sequencer_*``) and the project row ``pop`` from ``idle``.
    * - R11
      - serious
